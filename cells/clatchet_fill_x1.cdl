@@ -1,0 +1,3 @@
+* clatchet_fill_x1
+.SUBCKT clatchet_fill_x1 VDD VSS
+.ENDS

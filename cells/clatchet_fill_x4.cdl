@@ -1,0 +1,3 @@
+* clatchet_fill_x4
+.SUBCKT clatchet_fill_x4 VDD VSS
+.ENDS

@@ -1,0 +1,3 @@
+* clatchet_tap
+.SUBCKT clatchet_tap VDD VSS
+.ENDS
