@@ -27,9 +27,11 @@ views: lef verilog
 	cp build/lef/*.lef lef/
 	cp build/verilog/*.v verilog/
 
-# one cell at another width, for the least-area proof
+# one cell at another width, for the least-area proof; its LEF follows so that
+# cells placed beside it abut its new edge
 narrow:
 	$(PYTHON) -m clatchet.build gds --out build/gds --cell $(CELL) --sites $(SITES)
+	$(PYTHON) -m clatchet.build lef --out lef --cell $(CELL) --sites $(SITES)
 
 lib:
 	@echo "lib: the characteriser is not built yet (signoff/pending, plan:view:liberty)"
@@ -40,11 +42,21 @@ block:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: all
+signoff:
 	$(SIGNOFF) run signoff/clatchet.toml
 
-test: pytest signoff
-	@echo "open items:"; grep -v '^\s*#' signoff/pending | grep -v '^\s*$$' || true
+# every stage in the order of CI, each timed
+STAGE = stage() { name=$$1; shift; start=$$(date +%s); status=0; "$$@" || status=$$?; \
+	echo "stage $$name: $$(( $$(date +%s) - start )) s on $$(nproc) cores"; return $$status; }
+
+test:
+	@$(STAGE); set -e; \
+	stage "python tests" $(MAKE) --no-print-directory pytest; \
+	stage "layout, LEF, extraction" $(MAKE) --no-print-directory all; \
+	stage "characterisation" $(MAKE) --no-print-directory lib; \
+	stage "routed block" $(MAKE) --no-print-directory block; \
+	stage "signoff run" $(MAKE) --no-print-directory signoff; \
+	echo "open items (signoff/pending):"; grep -v '^\s*#' signoff/pending | grep -v '^\s*$$' || true
 
 clean:
 	rm -rf build

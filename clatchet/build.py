@@ -29,14 +29,14 @@ def build_gds(out, names, sites=None):
         print(f"gds  {name:20s} {drawing.width:6.2f} um  {path}")
 
 
-def build_lef(out, names):
+def build_lef(out, names, sites=None):
     os.makedirs(out, exist_ok=True)
     with open(os.path.join(out, "clatchet_site.lef"), "w") as handle:
         handle.write(lef.site_lef())
     for name in names:
         path = os.path.join(out, f"{name}.lef")
         with open(path, "w") as handle:
-            handle.write(lef.cell_lef(name))
+            handle.write(lef.cell_lef(name, sites))
         print(f"lef  {name:20s} {path}")
 
 
@@ -77,7 +77,7 @@ def main(argv=None):
         check_kit()
         build_gds(options.out, names, options.sites)
     elif options.view == "lef":
-        build_lef(options.out, names)
+        build_lef(options.out, names, options.sites)
     else:
         build_verilog(options.out, names)
     return 0

@@ -35,8 +35,8 @@ def site_lef():
             f"  SIZE {number(t.SITE_WIDTH)} BY {number(t.HEIGHT)} ;\nEND {t.SITE_NAME}\n\nEND LIBRARY\n")
 
 
-def cell_lef(name):
-    drawing = draw(name)
+def cell_lef(name, sites=None):
+    drawing = draw(name, sites)
     spec = CELLS[name]
     lines = [HEADER.rstrip("\n"), "VERSION 5.8 ;", "BUSBITCHARS \"[]\" ;", "DIVIDERCHAR \"/\" ;", ""]
     lines += [f"MACRO {name}", "  CLASS CORE ;" if spec["function"] not in ("fill", "tap") else

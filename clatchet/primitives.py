@@ -139,12 +139,22 @@ class Inverter:
         self.nf = parse_count("nf", nf)
         self.drive = parse_count("drive", drive)
         pmos_width = t.snap(self.width * t.INVERTER_RATIO)
-        if self.width > t.NMOS_MAX_WIDTH or pmos_width > t.PMOS_MAX_WIDTH:
-            limit = t.snap(math.floor(t.PMOS_MAX_WIDTH / t.INVERTER_RATIO / t.GRID) * t.GRID)
-            raise ParameterError(f"W = {W!r} is above the row's largest inverter width of {limit}u")
+        if not self.fits(self.width):
+            raise ParameterError(f"W = {W!r} is above the row's largest inverter width of {self.largest_width()}u")
         fingers = self.nf * self.drive
         self.nmos = Mos(self.width, fingers, "nmos")
         self.pmos = Mos(pmos_width, fingers, "pmos")
+
+    @staticmethod
+    def fits(width):
+        return width <= t.NMOS_MAX_WIDTH and t.snap(width * t.INVERTER_RATIO) <= t.PMOS_MAX_WIDTH
+
+    @classmethod
+    def largest_width(cls):
+        width = t.NMOS_MAX_WIDTH
+        while not cls.fits(width):
+            width = t.snap(width - t.GRID)
+        return width
 
     def span(self):
         return max(self.nmos.span(), self.pmos.span())

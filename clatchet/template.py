@@ -1,4 +1,6 @@
 # Row template of clatchet
+
+import math
 #
 # Every number of the row is held here once, in um. The values are derived in
 # doc/template.md from the SG13G2 layout rules, whose rule names are given
@@ -93,6 +95,12 @@ NMOS_MAX_WIDTH = NMOS_TOP - NMOS_BOTTOM_LIMIT               # 0.98
 PMOS_MAX_WIDTH = PMOS_TOP_LIMIT - PMOS_BOTTOM               # 1.40
 
 
+# derived values to the precision of the grid
+for _name, _value in list(globals().items()):
+    if _name.isupper() and isinstance(_value, float):
+        globals()[_name] = round(_value, 4)
+
+
 def track_y(index):
     return round(index * M1_PITCH, 3)
 
@@ -102,7 +110,8 @@ def site_centre(index):
 
 
 def snap(value):
-    return round(round(value / GRID) * GRID, 3)
+    # halves round up, never to even
+    return round(math.floor(value / GRID + 0.5 + 1e-9) * GRID, 3)
 
 
 def on_grid(value):
