@@ -55,33 +55,44 @@ def natural_sites(name):
 
 
 def draw(name, sites=None):
-    """Drawing of a cell at its natural width, or at a given width in sites.
+    """Drawing of a cell at its natural width, or at a given width in sites."""
+    if name not in CELLS:
+        raise CellError(f"unknown cell {name!r}")
+    spec = CELLS[name]
+    taps = spec.get("taps")
+    inner = None
+    if taps == "every":
+        inner = "every"
+    elif taps == "none":
+        inner = []
+    return draw_slices(slices_of(name), sites, natural=natural_sites(name),
+                       solid=spec.get("solid", False), inner_contacts=inner)
+
+
+def draw_slices(slices, sites=None, natural=None, solid=False, inner_contacts=None):
+    """Slices side by side inside both rings.
 
     Below the natural width the slices are packed to the rule minimum and the
     ring is closed at the given width, so that the kit's DRC decides.
     """
-    if name not in CELLS:
-        raise CellError(f"unknown cell {name!r}")
-    spec = CELLS[name]
-    natural = natural_sites(name)
+    if natural is None:
+        natural = max(1, math.ceil(required_width(slices, packed=False) / t.SITE_WIDTH - 1e-9))
     if sites is None:
         sites = natural
-    if not isinstance(sites, int) or sites < 1:
+    if not isinstance(sites, int) or isinstance(sites, bool) or sites < 1:
         raise CellError(f"sites = {sites!r} is below one")
     packed = sites < natural
     width = round(sites * t.SITE_WIDTH, 3)
     drawing = Drawing(width)
 
     # ring and rails
-    taps = spec.get("taps")
-    inner = [t.site_centre(index) for index in range(sites)] if taps == "every" else None
-    if taps == "none":
-        inner = []
-    draw_ring(drawing, width, solid=spec.get("solid", False), inner_contacts=inner)
+    if inner_contacts == "every":
+        inner_contacts = [t.site_centre(index) for index in range(sites)]
+    draw_ring(drawing, width, solid=solid, inner_contacts=inner_contacts)
 
     # slices from left to right
     edge = 0.0
-    for item in slices_of(name):
+    for item in slices:
         item.draw(drawing, edge, packed=packed)
         edge = item.extent(edge, packed) - t.EDGE_TO_ACT
     return drawing

@@ -1,14 +1,10 @@
 # PCell library of clatchet
 
-import math
-
 import klayout.db as db
 
 from clatchet import template as t
-from clatchet.cells import required_width
-from clatchet.drawing import Drawing
+from clatchet.cells import draw_slices
 from clatchet.primitives import Inverter
-from clatchet.ring import draw_ring
 
 LIBRARY_NAME = "clatchet"
 TECHNOLOGY = "sg13g2"
@@ -16,13 +12,7 @@ TECHNOLOGY = "sg13g2"
 
 def draw_inverter(W="0.74u", nf="1", drive="1"):
     """Drawing of one inverter slice inside its ring, at the slice's natural width."""
-    inverter = Inverter(W=W, nf=nf, drive=drive)
-    sites = max(1, math.ceil(required_width([inverter], packed=False) / t.SITE_WIDTH - 1e-9))
-    width = round(sites * t.SITE_WIDTH, 3)
-    drawing = Drawing(width)
-    draw_ring(drawing, width)
-    inverter.draw(drawing, 0.0)
-    return drawing
+    return draw_slices([Inverter(W=W, nf=nf, drive=drive)])
 
 
 class InverterCell(db.PCellDeclarationHelper):

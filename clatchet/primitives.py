@@ -45,6 +45,7 @@ class Mos:
         self.fingers = fingers
         self.kind = kind
         self.dogbone = width < t.STRIP_WIDTH
+        self.column_pitch = None
 
     @property
     def contact_offset(self):
@@ -55,6 +56,8 @@ class Mos:
 
     @property
     def pitch(self):
+        if self.column_pitch is not None:
+            return self.column_pitch
         return 2 * self.contact_offset
 
     def span(self):
@@ -144,6 +147,10 @@ class Inverter:
         fingers = self.nf * self.drive
         self.nmos = Mos(self.width, fingers, "nmos")
         self.pmos = Mos(pmos_width, fingers, "pmos")
+
+        # both halves share their columns, at the wider pitch of the two
+        pitch = max(self.nmos.pitch, self.pmos.pitch)
+        self.nmos.column_pitch = self.pmos.column_pitch = pitch
 
     @staticmethod
     def fits(width):

@@ -1,0 +1,209 @@
+Design review
+=============
+
+The plan in "Clatchet architecture" was examined once before design work
+began, and "Design review of the architecture" gives the eleven faults that
+were found, R1 to R11. The table below follows each finding to the test or run
+that covers it. Where the part that carries the test is not built yet, the
+table names that part and its row in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 26 7 27 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1, one routed block must use every row cell
+     - A micropipeline without the Release 2 cells, or a clocked block
+       without the C-element, plain latch and ties, fails ``routed`` on a
+       missing cell whichever block is named.
+     - high
+     - A single block in ``block/`` grows with the library and instantiates
+       every row cell that has devices.
+     - The routed block is not built yet. It will carry the test that fails
+       when a row cell of ``signoff/clatchet.toml`` has no instance in the
+       block netlist, and the ``routed`` check of ``signoff run``. The row in
+       ``signoff/pending`` is ``clatchet:routed``.
+   * - R2, DNU latch wiring on Metal1 in 12 tracks
+     - About 2.4 um of the 5.04 um height is left for both device widths. A
+       slice passes one or two Metal1 tracks, and the busiest slice of the
+       best slice order needs about five nets.
+     - high
+     - The template document records the pass capacity of each primitive
+       slice, and the slice order and net assignment of the DNU latch are
+       checked against it before the template is frozen. If no order fits,
+       the DNU latch becomes a double-height cell on the same site.
+     - The pass capacity of the inverter slice is written in the template
+       document and measured by ``tests/test_capacity.py``. The other slices
+       and the DNU latch are not built yet. The latch will carry the capacity
+       test of its slice order and its ``drc`` and ``lvs`` in ``signoff run``.
+       The rows in ``signoff/pending`` are ``plan:template:capacity`` and
+       ``plan:cell:clatchet_dnulatn_x1``.
+   * - R3, latch-up rules on uncontacted inner ring strips
+     - A ring contacted only on its outer strips breaks LU.d from about 7 um
+       of width, and the DNU latch and the clock gate are wider than that.
+     - high
+     - The inner strips carry a contact with a Metal1 pad at least every
+       5 um. ``clatchet_fill_x16`` (7.68 um) has inner-strip contacts and
+       straps to the rails at x = 4.08 um.
+     - ``signoff run``, ``drc`` on ``clatchet_fill_x16``. Each wider cell
+       will be checked by its own ``drc`` when it is built.
+   * - R4, clock mux specified as combinational
+     - After S changes to 1 with CK1 at 1 and no clock edge, the clean mux
+       still holds Y at 0 while a combinational model gives 1. The clean cell
+       then fails ``logic`` and the S and CK0 fault cannot be shown.
+     - high
+     - The mux is modelled as sequential in Verilog and Liberty and is driven
+       by its own ``vectors``. Its bench counts missed handovers and short
+       pulses of both polarities, and fails on a zero or unexpected case
+       count.
+     - The clock mux is not built yet. It will carry ``logic`` on the clean
+       mux, the S and CK0 fault and the clkmux bench. The rows in
+       ``signoff/pending`` are ``plan:cell:clatchet_clkmux2_x1``,
+       ``clatchet:spec:clkmux_glitches`` and
+       ``clatchet:spec:clkmux_missed_handovers``.
+   * - R5, DNU latch closing with its copies split
+     - A data edge near the closing clock edge can leave one copy wrong for
+       tens of nanoseconds while Q is right, and single strikes then upset the
+       latch. A setup time judged on Q alone is about 38 % short.
+     - high
+     - Setup, hold and minimum pulse width pass only when Q and all twelve
+       internal nodes hold their expected values 2 ns after the edge. The
+       strike bench writes data at the Liberty setup time, then runs the
+       single strikes and 1 us of hold.
+     - The characteriser and the strike bench of the DNU latch are not built
+       yet. They will carry the locked row ``dnu_setup_strikes`` and
+       ``arcs`` at the Liberty constraints. The rows in ``signoff/pending``
+       are ``clatchet:spec:dnu_setup_strikes``, ``clatchet:arcs`` and
+       ``plan:bench:strike``.
+   * - R6, C-element group fault planted outside the swept netlist
+     - A patch to the CDL alone leaves the extracted netlist unchanged and
+       breaks extraction. A fault that expects any upset also fails on a
+       clean copy once one real pair miss is listed.
+     - medium
+     - The patch changes the generator wiring and the CDL together, so LVS
+       passes. The sweep compares the upsets with the committed miss list and
+       prints ``new pair upset`` for any other pair, and the test names the
+       pairs that the patch must upset.
+     - The pair sweep of the DNU latch is not built yet. The fault entry is
+       added with it, and must pass on a clean copy and fail on the patched
+       one. The rows in ``signoff/pending`` are
+       ``clatchet:spec:dnu_pair_strikes`` and ``plan:bench:strike``.
+   * - R7, least-area proof for one-site cells
+     - One site narrower than a one-site cell is zero sites. A generator that
+       refuses a narrow width turns every least-area build into a crash,
+       which signoff does not count as a catch.
+     - medium
+     - One-site cells are exempt with a written reason. Below its natural
+       width the generator packs the slices and closes the ring at the given
+       width, and each case names the rule that must fail. The narrower build
+       also rebuilds the LEF, because ``drc`` places the cell between taps by
+       its LEF size and the gap beside a narrower GDS gave a false pSD.b
+       catch.
+     - ``signoff run``, the three least-area faults of
+       ``signoff/clatchet.toml``. The fault of ``clatchet_inv_x1`` is caught
+       by ``drc`` on pSD.d. The faults of ``clatchet_fill_x4`` and
+       ``clatchet_fill_x16`` are not caught, because a fill one site narrower
+       is a legal fill, and they are listed as misses in
+       ``signoff/pending``. ``tests/test_least_area.py`` checks
+       ``tests/cases/least_area.toml`` against the generator and these
+       faults.
+   * - R8, kit power grid redraws the rails at 0.44 um
+     - The kit platform draws Metal1 followpins 0.44 um wide whatever the
+       rail width, so a pin on track 1 sits 0.12 um from the followpin
+       against the 0.18 um of M1.b. Cell DRC cannot see this.
+     - medium
+     - The power grid of the block draws its followpins at the rail width of
+       the template (0.26 um).
+     - The routed block is not built yet. It will carry the DRC of the routed
+       block in ``signoff run``. The row in ``signoff/pending`` is
+       ``clatchet:routed``.
+   * - R9, shared supplies multiply energy and pin capacitance
+     - Five copies on one supply add five switching events and five load
+       charges into one energy entry, and a shared input source gives five
+       times the pin charge.
+     - medium
+     - Every copy in a deck has its own supply, input source and load, and
+       charge is measured on the sources of that copy only.
+     - The characteriser is not built yet. It will carry a test whose five
+       copies share one load and expect five equal energies, and ``arcs`` in
+       ``signoff run``. The rows in ``signoff/pending`` are
+       ``clatchet:liberty`` and ``clatchet:arcs``.
+   * - R10, pending rows for unbuilt parts
+     - signoff refuses a ``clatchet:`` row under which nothing fails, so an
+       unbuilt cell or fault cannot be listed there. The locked rows of
+       Release 2 also stay open through Release 1, so no release could be
+       tagged.
+     - medium
+     - Unbuilt cells, benches and faults are listed under the project key
+       ``plan:``. A release is tagged only when the list is empty, and
+       Release 1 and Release 2 are stages of the work.
+     - ``signoff run signoff/clatchet.toml`` passes with the ``clatchet:``
+       rows of ``signoff/pending``, each of which has a failing item under
+       it. ``make test`` prints the open items of ``signoff/pending`` after
+       ``signoff run``.
+   * - R11, strike sign taken from the node level alone
+     - A node inside an NMOS stack touches only n+ diffusion. A strike chosen
+       by its 0 V level injected 300 fC into it and drove it to 14.9 V, which
+       no junction can do.
+     - low
+     - Nodes with only n+ diffusion are always struck towards VSS and nodes
+       with only p+ diffusion towards VDD. Mixed nodes are struck through
+       their off transistor.
+     - The strike sweep is not built yet. It will carry one test case for
+       each node kind. The row in ``signoff/pending`` is
+       ``plan:bench:strike``.
+
+Cases of the second review
+--------------------------
+
+A second examination of the plan gave three more cases. T0 and T1 are the
+periods of CK0 and CK1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 26 9 27 24
+
+   * - Case
+     - Failing case
+     - Status
+     - Fix
+     - Test or run
+   * - Runt clock pulse from the clock gate
+     - EN falling just before CK rises can leave the latch of the clock gate
+       near mid-rail and give a partial GCK pulse, which a check 2 ns after
+       the edge does not see. A latch whose Q arrives up to 2 ns late also
+       passes.
+     - not built yet
+     - In the characteriser and the icg bench a step passes only when GCK
+       has no partial, extra or missing pulse. The added clock-to-Q delay of
+       a latch is limited to 10 %, and the icg bench runs at the Liberty
+       setup and hold times.
+     - The characteriser and the icg bench of the clock gate are not built
+       yet. The rows in ``signoff/pending`` are
+       ``plan:characterise:runt_pulse`` and ``plan:bench:icg``.
+   * - Clock mux handover from a slow or stopped clock
+     - The worst wait before Y follows CK1 is about T0 + 1.5 T1, so the bound
+       of four periods of the new clock holds only up to T0 = 2.5 T1. A
+       stopped CK0 never releases its enable.
+     - not built yet
+     - The clock mux states the period ratio it supports and is benched in
+       both directions at that limit. A clear input releases the enable of a
+       stopped clock, and a bench hands over away from a stopped clock.
+     - The clock mux and its clkmux bench are not built yet. The rows in
+       ``signoff/pending`` are ``plan:cell:clatchet_clkmux2_x1`` and
+       ``plan:bench:clkmux``.
+   * - Least-area proof passed cells with spare width inside
+     - A narrower build that kept every slice at its natural place failed
+       DRC even when the cell had spare width inside, so the proof accepted
+       a cell that could be narrower.
+     - fixed
+     - The narrower build repacks every slice to the rule minimum and drops
+       the Metal2 pin landings before it closes the ring. Only a DRC failure
+       of that packed layout counts.
+     - ``tests/test_least_area.py`` checks that the packed span of each
+       slice cell exceeds its width less one site, and the least-area fault
+       of ``clatchet_inv_x1`` in ``signoff run`` is caught by pSD.d.

@@ -1,0 +1,80 @@
+# Least-area proof
+
+import tomllib
+
+import pytest
+
+from clatchet import template as t
+from clatchet.cells import CELLS, CellError, draw, natural_sites, required_width, slices_of
+
+
+def cases(root):
+    with open(f"{root}/tests/cases/least_area.toml", "rb") as handle:
+        return {case["name"]: case for case in tomllib.load(handle)["cell"]}
+
+
+def faults(root):
+    with open(f"{root}/signoff/clatchet.toml", "rb") as handle:
+        return {fault["name"]: fault for fault in tomllib.load(handle).get("fault", [])}
+
+
+def test_every_cell_listed_at_its_width(root):
+    listed = cases(root)
+    assert sorted(listed) == sorted(CELLS)
+    for name, case in listed.items():
+        assert case["sites"] == natural_sites(name), name
+        assert case["reason"], name
+
+
+def test_fault_for_every_wide_cell(root):
+    listed, entries = cases(root), faults(root)
+    for name, case in listed.items():
+        key = f"least_area_{name}"
+        if case["sites"] == 1:
+            assert key not in entries, name
+            assert "narrower_fails" not in case, name
+            continue
+        assert entries[key]["build"] == f"make narrow CELL={name} SITES={case['sites'] - 1}"
+        assert entries[key]["fails"] == f"drc:{name}"
+        assert case["narrower_fails"], name
+
+
+@pytest.mark.parametrize("name", [name for name in CELLS if CELLS[name].get("slices")])
+def test_packed_slices_overfill_one_site_less(name):
+    slices = slices_of(name)
+    sites = natural_sites(name)
+    packed = required_width(slices, packed=True)
+    assert packed > (sites - 1) * t.SITE_WIDTH, f"{name} packs into {sites - 1} sites"
+    assert required_width(slices, packed=False) <= sites * t.SITE_WIDTH
+
+
+@pytest.mark.parametrize("name", [name for name in CELLS if natural_sites(name) > 1])
+def test_narrower_build_draws(name):
+    sites = natural_sites(name)
+    natural, narrow = draw(name), draw(name, sites - 1)
+    assert narrow.width == pytest.approx((sites - 1) * t.SITE_WIDTH)
+    assert narrow.region("GatPoly").area() == natural.region("GatPoly").area()
+    assert narrow.region("prBoundary").bbox().right == round(narrow.width * 1000)
+
+
+def device_left(drawing):
+    return min(polygon.bbox().left for polygon in drawing.region("Activ").each()
+               if polygon.bbox().left > 0) / 1000
+
+
+def test_packed_inverter_moves_to_rule_minimum():
+    natural, packed = draw("clatchet_inv_x1"), draw("clatchet_inv_x1", 3)
+    assert device_left(packed) == pytest.approx(t.EDGE_TO_ACT)
+    assert device_left(natural) > t.EDGE_TO_ACT
+    assert "Y" in packed.pins() and "A" in packed.pins()
+
+
+@pytest.mark.parametrize("sites", [0, -1, 2.5, "3"])
+def test_bad_width_in_sites(sites):
+    with pytest.raises(CellError, match="sites"):
+        draw("clatchet_inv_x1", sites)
+
+
+def test_unknown_cell():
+    with pytest.raises(CellError, match="nocell"):
+        draw("nocell")

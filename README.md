@@ -1,0 +1,70 @@
+# clatchet
+
+clatchet is a library of guard-ringed row cells for IHP SG13G2, meant for space electronics that must keep its state through double-node upsets. Every cell sits on its own 0.48 um by 5.04 um site, carries a continuous ptap ring around its NMOS half and an ntap ring around its PMOS half, and is drawn by the project's own generator. The library will grow to plain and double-node-upset tolerant latches, clock gates and clock muxes. This release holds the row template, the `inverter` primitive and the first five row cells.
+
+| Cell | Function | Width | Area |
+|---|---|---|---|
+| `clatchet_inv_x1` | Y = !A | 4 sites, 1.92 um | 9.68 um² |
+| `clatchet_tap` | ties only | 1 site, 0.48 um | 2.42 um² |
+| `clatchet_fill_x1` | ring only | 1 site, 0.48 um | 2.42 um² |
+| `clatchet_fill_x4` | ring only | 4 sites, 1.92 um | 9.68 um² |
+| `clatchet_fill_x16` | ring with inner ties | 16 sites, 7.68 um | 38.71 um² |
+
+The template and the rules behind every number are described in `doc/template.md`.
+
+## Set-up and use
+
+You need the ihp-sg13g2 kit under `PDK_ROOT` (default `/opt/pdk`), KLayout, Magic, Netgen, ngspice, Python 3.11 and the `signoff` command. On a fresh machine, one command installs the virtual environment and runs every test, and another builds every view.
+
+```
+bash .ci/run          # installs .venv from pyproject.toml, then runs make test
+make                  # builds GDS, LEF, Verilog and the extracted netlists
+```
+
+`make test` is the test command. It runs the Python tests, builds every view and ends with `signoff run signoff/clatchet.toml`, printing the time of each stage and the open items of `signoff/pending`.
+
+| Target | Result |
+|---|---|
+| `make gds` | `build/gds/CELL.gds` from the generator |
+| `make lef` | `build/lef/`, the abstracts drawn from the generator's shapes |
+| `make verilog` | `build/verilog/`, the function models from `cells/CELL.v.in` |
+| `make extract` | `build/extracted/CELL.spice` through `signoff extract` |
+| `make views` | copies the LEF and Verilog just built over the committed `lef/` and `verilog/` |
+| `make narrow CELL=... SITES=...` | one cell at another width, for the least-area proof |
+| `make lib`, `make block` | not built yet, see `signoff/pending` |
+
+The committed `lef/` and `verilog/` must equal what the generator builds. After a change to the generator, run `make views` and commit the result.
+
+## Sign-off
+
+`signoff` is a tool that the project needs. It judges every view against the kit's own DRC and LVS, and only a run whose last line reads `SIGNOFF PASS` counts as signed off. A run that ends `SIGNOFF OPEN` has failed only on the items listed in `signoff/pending`. That list also holds every cell, bench and fault of the plan that is not built yet, under the project's own `plan:` key, so no release is tagged while it holds a row.
+
+`signoff/clatchet.limits.toml` is a locked copy of the specification's limits and must not be edited.
+
+## The PCell library
+
+The KLayout library `clatchet` (technology `sg13g2`) is registered by the macro `klayout/pymacros/clatchet.lym`. Point `KLAYOUT_PATH` at this repository's `klayout/` folder and at the kit's KLayout folder.
+
+```
+export KLAYOUT_PATH=$PWD/klayout:$PDK_ROOT/ihp-sg13g2/libs.tech/klayout
+klayout -e
+```
+
+The `inverter` PCell takes `W` (the NMOS finger width, such as `"0.74u"`), `nf` (fingers of each device) and `drive` (copies of the device set in parallel) as strings, as the kit's own PCells do. The PMOS finger is 1.5 times `W`. A string that does not parse, a width below 0.15 um, off the 5 nm grid or above 0.93 um, and a count below one each raise an error that names the parameter and its value, and nothing is drawn. A layout must have its technology set to `sg13g2` for KLayout to offer the library. In a headless run, use `klayout -zz -r SCRIPT`, since `-b` turns off the autorun macro.
+
+## How the primitives are drawn
+
+The primitives are drawn with `klayout.db` from the rule values in `clatchet/template.py`. PDKMaster (with c4m-pdk-ihpsg13g2 0.1.3) was tried first, as recorded in `doc/pdkmaster_trial.md`. Its transistors at 0.74 um and 1.11 um passed the kit's DRC inside the clatchet ring, with the same Activ, GatPoly and pSD shapes as the project's own. It could not draw a contacted finger narrower than 0.30 um, which the primitives must accept down to the kit minimum of 0.15 um, and it centres its contacts in the Activ and draws no gate contact, where the row packs contacts against a fixed gate head. klayout.db therefore draws every primitive.
+
+## Repository
+
+| Folder | Contents |
+|---|---|
+| `clatchet/` | template, primitives, ring, cells, LEF writer, PCell library, capacity measure |
+| `klayout/` | the macro that registers the PCell library |
+| `cells/` | hand-written CDL netlists and Verilog function templates |
+| `lef/`, `verilog/` | generated views, committed with their generator named |
+| `signoff/` | `clatchet.toml`, the locked limits and `pending` |
+| `tests/` | Python tests, `cases/` written by the project, `fixtures/` taken from elsewhere |
+| `doc/` | template, PDKMaster trial, design review table |
+| `scripts/` | the PDKMaster trial |
