@@ -8,11 +8,11 @@ PDKMaster names the devices `sg13g2_lv_nmos` and `sg13g2_lv_pmos`. They are draw
 
 ## Packages
 
-You install the packages into a virtual environment outside the repository, built with Python 3.11.7.
+You install the packages into a virtual environment outside the repository, here named `$TRIAL_VENV`, built with Python 3.11.7.
 
 ```
-python3 -m venv /tmp/pdkm-venv
-/tmp/pdkm-venv/bin/pip install pdkmaster c4m-pdk-ihpsg13g2 c4m-flexcell
+python3 -m venv $TRIAL_VENV
+$TRIAL_VENV/bin/pip install pdkmaster c4m-pdk-ihpsg13g2 c4m-flexcell
 ```
 
 | Package | Version |
@@ -30,7 +30,7 @@ The registry served every package that was asked for. The second step also runs 
 The script writes to `build/pdkmaster_trial` unless you give it a folder. That folder lies inside the repository, where the repository's `.gitignore` hides `build/`. The runs recorded here wrote to a folder under `/tmp` instead.
 
 ```
-/tmp/pdkm-venv/bin/python scripts/pdkmaster_trial.py /tmp/pdkmaster_trial
+$TRIAL_VENV/bin/python scripts/pdkmaster_trial.py build/pdkmaster_trial
 ```
 
 | Top cell | Device | W (um) | L (um) | Notes |
@@ -76,8 +76,8 @@ The narrowest finger the template must hold is W = 0.15 um for the NMOS with a 0
 You reproduce the layouts and the reference with these commands.
 
 ```
-PDK_ROOT=/opt/pdk /tmp/pdkm-venv/bin/python scripts/pdkmaster_trial.py /tmp/pdkm_tpl
-PDK_ROOT=/opt/pdk $PYTHON_EXE -m clatchet.build gds --out /tmp/pdkm_ref --cell clatchet_inv_x1
+PDK_ROOT=/opt/pdk $TRIAL_VENV/bin/python scripts/pdkmaster_trial.py build/pdkmaster_template
+PDK_ROOT=/opt/pdk $PYTHON_EXE -m clatchet.build gds --out build/pdkmaster_reference --cell clatchet_inv_x1
 ```
 
 The `clatchet_inv_x1` that the script writes matched the one from `clatchet.build` on every layer, with an empty XOR. The DRC ran on the file from `clatchet.build`, with the same options as above and a run folder under `/tmp`.
