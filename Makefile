@@ -1,14 +1,23 @@
 # clatchet views and sign-off
 
-PYTHON ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
+VENV = .venv
+PYTHON ?= $(VENV)/bin/python
 export PDK_ROOT ?= /opt/pdk
 export PDK = ihp-sg13g2
 SIGNOFF ?= signoff
 CELLS = clatchet_inv_x1 clatchet_tap clatchet_fill_x1 clatchet_fill_x4 clatchet_fill_x16
 
-.PHONY: all gds lef extract lib verilog block signoff test pytest views narrow clean
+.PHONY: all gds lef extract lib verilog block signoff test pytest views narrow venv clean
 
-all: gds lef verilog extract
+all: venv gds lef verilog extract
+
+# virtual environment from pyproject.toml
+venv: $(VENV)/installed
+
+$(VENV)/installed: pyproject.toml scripts/requirements.py
+	python3.11 -m venv $(VENV)
+	python3.11 scripts/requirements.py | xargs $(VENV)/bin/python -m pip install -q
+	touch $@
 
 gds:
 	$(PYTHON) -m clatchet.build gds --out build/gds
@@ -39,7 +48,7 @@ lib:
 block:
 	@echo "block: the routed block is not built yet (signoff/pending, plan:block:micropipeline)"
 
-pytest:
+pytest: venv
 	$(PYTHON) -m pytest -q tests
 
 signoff:
@@ -49,7 +58,7 @@ signoff:
 STAGE = stage() { name=$$1; shift; start=$$(date +%s); status=0; "$$@" || status=$$?; \
 	echo "stage $$name: $$(( $$(date +%s) - start )) s on $$(nproc) cores"; return $$status; }
 
-test:
+test: venv
 	@$(STAGE); set -e; \
 	stage "python tests" $(MAKE) --no-print-directory pytest; \
 	stage "layout, LEF, extraction" $(MAKE) --no-print-directory all; \
@@ -59,4 +68,4 @@ test:
 	echo "open items (signoff/pending):"; grep -v '^\s*#' signoff/pending | grep -v '^\s*$$' || true
 
 clean:
-	rm -rf build
+	rm -rf build $(VENV)

@@ -14,17 +14,18 @@ The template and the rules behind every number are described in `doc/template.md
 
 ## Set-up and use
 
-You need the ihp-sg13g2 kit under `PDK_ROOT` (default `/opt/pdk`), KLayout, Magic, Netgen, ngspice, Python 3.11 and the `signoff` command. On a fresh machine, one command installs the virtual environment and runs every test, and another builds every view.
+You need the ihp-sg13g2 kit under `PDK_ROOT` (default `/opt/pdk`), KLayout, Magic, Netgen, ngspice, Python 3.11 and the `signoff` command. On a fresh machine, two commands do all the set-up. Each creates the virtual environment `.venv` from `pyproject.toml` when it is missing.
 
 ```
-bash .ci/run          # installs .venv from pyproject.toml, then runs make test
-make                  # builds GDS, LEF, Verilog and the extracted netlists
+make          # builds every view: GDS, LEF, Verilog and the extracted netlists
+make test     # runs the tests, builds every view and signs off
 ```
 
-`make test` is the test command. It runs the Python tests, builds every view and ends with `signoff run signoff/clatchet.toml`, printing the time of each stage and the open items of `signoff/pending`.
+`make test` is the test command, and `.ci/run` calls it. It runs the Python tests, builds every view and ends with `signoff run signoff/clatchet.toml`, printing the time of each stage and the open items of `signoff/pending`.
 
 | Target | Result |
 |---|---|
+| `make venv` | `.venv` with the packages of `pyproject.toml` |
 | `make gds` | `build/gds/CELL.gds` from the generator |
 | `make lef` | `build/lef/`, the abstracts drawn from the generator's shapes |
 | `make verilog` | `build/verilog/`, the function models from `cells/CELL.v.in` |
