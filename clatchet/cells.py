@@ -46,12 +46,17 @@ def required_width(slices, packed):
     return edge + t.EDGE_TO_ACT if slices else 0.0
 
 
+def slice_sites(slices):
+    """Least whole number of sites that holds the slices at their natural places."""
+    width = required_width(slices, packed=False)
+    return max(1, math.ceil(width / t.SITE_WIDTH - 1e-9))
+
+
 def natural_sites(name):
     spec = CELLS[name]
     if "sites" in spec:
         return spec["sites"]
-    width = required_width(slices_of(name), packed=False)
-    return max(1, math.ceil(width / t.SITE_WIDTH - 1e-9))
+    return slice_sites(slices_of(name))
 
 
 def draw(name, sites=None):
@@ -59,12 +64,7 @@ def draw(name, sites=None):
     if name not in CELLS:
         raise CellError(f"unknown cell {name!r}")
     spec = CELLS[name]
-    taps = spec.get("taps")
-    inner = None
-    if taps == "every":
-        inner = "every"
-    elif taps == "none":
-        inner = []
+    inner = {"every": "every", "none": []}.get(spec.get("taps"))
     return draw_slices(slices_of(name), sites, natural=natural_sites(name),
                        solid=spec.get("solid", False), inner_contacts=inner)
 
@@ -76,7 +76,7 @@ def draw_slices(slices, sites=None, natural=None, solid=False, inner_contacts=No
     ring is closed at the given width, so that the kit's DRC decides.
     """
     if natural is None:
-        natural = max(1, math.ceil(required_width(slices, packed=False) / t.SITE_WIDTH - 1e-9))
+        natural = slice_sites(slices)
     if sites is None:
         sites = natural
     if not isinstance(sites, int) or isinstance(sites, bool) or sites < 1:

@@ -40,12 +40,12 @@ def parse_count(name, text):
 class Mos:
     """One row of fingers in one half of the cell, sharing diffusion."""
 
-    def __init__(self, width, fingers, kind):
+    def __init__(self, width, fingers, kind, pitch=None):
         self.width = width
         self.fingers = fingers
         self.kind = kind
         self.dogbone = width < t.STRIP_WIDTH
-        self.column_pitch = None
+        self.column_pitch = pitch
 
     @property
     def contact_offset(self):
@@ -145,12 +145,11 @@ class Inverter:
         if not self.fits(self.width):
             raise ParameterError(f"W = {W!r} is above the row's largest inverter width of {self.largest_width()}u")
         fingers = self.nf * self.drive
-        self.nmos = Mos(self.width, fingers, "nmos")
-        self.pmos = Mos(pmos_width, fingers, "pmos")
 
         # both halves share their columns, at the wider pitch of the two
-        pitch = max(self.nmos.pitch, self.pmos.pitch)
-        self.nmos.column_pitch = self.pmos.column_pitch = pitch
+        pitch = max(Mos(self.width, 1, "nmos").pitch, Mos(pmos_width, 1, "pmos").pitch)
+        self.nmos = Mos(self.width, fingers, "nmos", pitch)
+        self.pmos = Mos(pmos_width, fingers, "pmos", pitch)
 
     @staticmethod
     def fits(width):

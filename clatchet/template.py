@@ -1,10 +1,10 @@
 # Row template of clatchet
-
-import math
 #
 # Every number of the row is held here once, in um. The values are derived in
 # doc/template.md from the SG13G2 layout rules, whose rule names are given
 # beside each constant.
+
+import math
 
 GRID = 0.005
 DBU = 0.001
