@@ -29,13 +29,74 @@ def free_tracks(drawing, left, right):
     return tracks
 
 
+def run_is_free(drawing, left, right, bottom):
+    """True when a minimum GatPoly run at this height keeps Gat.b and Gat.d over the whole span."""
+    run = db.Region(db.Box(dbu(left), dbu(bottom), dbu(right), dbu(bottom + t.GATE_LENGTH)))
+    poly = drawing.region("GatPoly")
+    active = drawing.region("Activ")
+    near_poly = run.sized(dbu(t.GATE_SPACE) - 1) & poly
+    near_active = run.sized(dbu(t.GATE_TO_ACT) - 1) & active
+    return near_poly.is_empty() and near_active.is_empty()
+
+
 def middle_runs(drawing, left, right):
-    """GatPoly runs that fit in the gap between the inner ring strips, 0 or 1."""
-    bottom = t.INNER_PTAP_TOP + t.GATE_TO_ACT
-    top = t.INNER_NTAP_BOTTOM - t.GATE_TO_ACT
-    if top - bottom < t.GATE_LENGTH:
-        return 0
-    band = db.Region(db.Box(dbu(left), dbu(bottom), dbu(right), dbu(top)))
-    poly = drawing.region("GatPoly").sized(dbu(t.GATE_SPACE) - 1)
-    active = drawing.region("Activ").sized(dbu(t.GATE_TO_ACT) - 1)
-    return 0 if not (band & (poly + active)).is_empty() else 1
+    """Indexes of the GatPoly runs that pass in the gap between the inner ring strips."""
+    runs = []
+    for index in range(t.MIDDLE_RUNS):
+        bottom = t.INNER_PTAP_TOP + t.GATE_TO_ACT + index * t.RUN_PITCH
+        if bottom + t.GATE_LENGTH + t.GATE_TO_ACT > t.INNER_NTAP_BOTTOM + 1e-9:
+            break
+        if run_is_free(drawing, left, right, bottom):
+            runs.append(index)
+    return runs
+
+
+def field_runs(drawing, left, right, half):
+    """Indexes of the GatPoly runs that pass in the field between a band and its outer strip.
+
+    Runs sit at the run pitch from the outer strip inwards, so index 0 is the
+    one next to the rail.
+    """
+    runs = []
+    for index in range(20):
+        if half == "nmos":
+            bottom = t.NMOS_FIELD_BOTTOM + index * t.RUN_PITCH
+            if bottom + t.GATE_LENGTH > t.NMOS_TOP:
+                break
+        else:
+            bottom = t.PMOS_FIELD_TOP - t.GATE_LENGTH - index * t.RUN_PITCH
+            if bottom < t.PMOS_BOTTOM:
+                break
+        if run_is_free(drawing, left, right, bottom):
+            runs.append(index)
+        else:
+            break
+    return runs
+
+
+def interior(drawing):
+    """The span between the two ring closures of a drawn cell, where a run would need Gat.d."""
+    return t.CLOSURE_WIDTH + t.GATE_TO_ACT, drawing.width - t.CLOSURE_WIDTH - t.GATE_TO_ACT
+
+
+def passes(drawing, left=None, right=None):
+    """Every track and run that passes the span, by name."""
+    if left is None or right is None:
+        left, right = interior(drawing)
+    names = [f"m1.{index}" for index in free_tracks(drawing, left, right)]
+    names += [f"middle.{index}" for index in middle_runs(drawing, left, right)]
+    names += [f"nfield.{index}" for index in field_runs(drawing, left, right, "nmos")]
+    names += [f"pfield.{index}" for index in field_runs(drawing, left, right, "pmos")]
+    return names
+
+
+def pin_spans(drawing, nets):
+    """Metal1 of each pin net as (left, bottom, right, top) boxes in um."""
+    spans = {}
+    for net in nets:
+        region = drawing.region("Metal1", net=net)
+        if region.is_empty():
+            raise CapacityError(f"pin {net} has no Metal1")
+        spans[net] = sorted(tuple(value * t.DBU for value in (box.left, box.bottom, box.right, box.top))
+                            for box in (polygon.bbox() for polygon in region.each()))
+    return spans

@@ -6,9 +6,12 @@ import os
 import klayout.db as db
 
 from clatchet import template as t
-from clatchet.drawing import Drawing
+from clatchet.drawing import Drawing, dbu
 from clatchet.primitives import PRIMITIVES
-from clatchet.ring import draw_ring
+from clatchet.primitives.mos_cap_delay import Capacitor
+from clatchet.primitives.params import parse_width
+from clatchet.primitives.slice import draw_row, right_edge, layout
+from clatchet.ring import draw_ring, inner_contact_positions
 
 CELLS = {
     "clatchet_inv_x1": {
@@ -24,9 +27,23 @@ CELLS = {
         "function": "tap",
     },
     "clatchet_fill_x1": {"sites": 1, "solid": True, "taps": "none", "ports": ["VDD", "VSS"], "function": "fill"},
-    "clatchet_fill_x4": {"sites": 4, "ports": ["VDD", "VSS"], "function": "fill"},
-    "clatchet_fill_x16": {"sites": 16, "ports": ["VDD", "VSS"], "function": "fill"},
+    "clatchet_fill_x4": {
+        "sites": 4,
+        "capacitors": [{"W": "0.74u", "pmos_W": "1.1u", "fingers": 2}],
+        "ports": ["VDD", "VSS"],
+        "function": "decap",
+    },
+    "clatchet_fill_x16": {
+        "sites": 16,
+        "capacitors": [{"W": "0.74u", "pmos_W": "1.1u", "fingers": 7},
+                       {"W": "0.74u", "pmos_W": "1.1u", "fingers": 6}],
+        "ports": ["VDD", "VSS"],
+        "function": "decap",
+    },
 }
+
+# inner contact pads keep Act.b from the capacitor bands on both sides
+INNER_PAD_CLEARANCE = t.STRIP_WIDTH / 2 + t.ACT_SPACE
 
 
 class CellError(ValueError):
@@ -38,18 +55,39 @@ def slices_of(name):
     return [PRIMITIVES[kind](**params) for kind, params in spec.get("slices", [])]
 
 
-def required_width(slices, packed):
-    """Width in um from the left edge to the right ring closure, slices side by side."""
-    edge = 0.0
+def capacitors_of(name):
+    banks = []
+    for item in CELLS[name].get("capacitors", []):
+        banks.append(Capacitor(parse_width("W", item["W"]), parse_width("pmos_W", item["pmos_W"]),
+                               item["fingers"], "VDD", "VSS"))
+    return banks
+
+
+def row_columns(slices):
+    columns = []
     for item in slices:
-        edge = item.extent(edge, packed) - t.EDGE_TO_ACT
-    return edge + t.EDGE_TO_ACT if slices else 0.0
+        columns = columns + item.columns()
+    return columns
+
+
+def row_joins(slices):
+    joins = {}
+    for item in slices:
+        joins.update(item.joins)
+    return joins
+
+
+def required_width(slices, packed=True):
+    """Width in um that the slices need between the two ring closures, side by side."""
+    if not slices:
+        return 0.0
+    placed = layout(row_columns(slices))
+    return 2 * t.EDGE_TO_ACT + right_edge(placed[-1])
 
 
 def slice_sites(slices):
-    """Least whole number of sites that holds the slices at their natural places."""
-    width = required_width(slices, packed=False)
-    return max(1, math.ceil(width / t.SITE_WIDTH - 1e-9))
+    """Least whole number of sites that holds the slices."""
+    return max(1, math.ceil(required_width(slices) / t.SITE_WIDTH - 1e-9))
 
 
 def natural_sites(name):
@@ -64,23 +102,31 @@ def draw(name, sites=None):
     if name not in CELLS:
         raise CellError(f"unknown cell {name!r}")
     spec = CELLS[name]
+    natural = natural_sites(name)
+    if "capacitors" in spec:
+        return draw_fill(capacitors_of(name), sites or natural)
     inner = {"every": "every", "none": []}.get(spec.get("taps"))
-    return draw_slices(slices_of(name), sites, natural=natural_sites(name),
-                       solid=spec.get("solid", False), inner_contacts=inner)
+    return draw_slices(slices_of(name), sites, natural=natural, solid=spec.get("solid", False),
+                       inner_contacts=inner, ports=spec["ports"])
 
 
-def draw_slices(slices, sites=None, natural=None, solid=False, inner_contacts=None):
+def check_sites(sites):
+    if not isinstance(sites, int) or isinstance(sites, bool) or sites < 1:
+        raise CellError(f"sites = {sites!r} is below one")
+
+
+def draw_slices(slices, sites=None, natural=None, solid=False, inner_contacts=None, ports=None):
     """Slices side by side inside both rings.
 
-    Below the natural width the slices are packed to the rule minimum and the
-    ring is closed at the given width, so that the kit's DRC decides.
+    At the natural width the row is centred and every pin gets a landing for
+    a Via1 on a Metal2 track. Below it the slices are packed against the left
+    closure and the landings are dropped, so that the kit's DRC decides.
     """
     if natural is None:
         natural = slice_sites(slices)
     if sites is None:
         sites = natural
-    if not isinstance(sites, int) or isinstance(sites, bool) or sites < 1:
-        raise CellError(f"sites = {sites!r} is below one")
+    check_sites(sites)
     packed = sites < natural
     width = round(sites * t.SITE_WIDTH, 3)
     drawing = Drawing(width)
@@ -89,21 +135,104 @@ def draw_slices(slices, sites=None, natural=None, solid=False, inner_contacts=No
     if inner_contacts == "every":
         inner_contacts = [t.site_centre(index) for index in range(sites)]
     draw_ring(drawing, width, solid=solid, inner_contacts=inner_contacts)
+    if not slices:
+        return drawing
 
     # slices from left to right
-    edge = 0.0
-    for item in slices:
-        item.draw(drawing, edge, packed=packed)
-        edge = item.extent(edge, packed) - t.EDGE_TO_ACT
+    left = t.EDGE_TO_ACT
+    if not packed:
+        spare = width - required_width(slices)
+        left += math.floor(spare / 2 / t.GRID + 1e-9) * t.GRID
+    pins = set(ports or []) - {"VDD", "VSS"}
+    if not ports:
+        pins = {pin for item in slices for pin in item.pins}
+    draw_row(drawing, row_columns(slices), row_joins(slices), left=left, pins=pins)
+    if not packed and ports:
+        land_pins(drawing, sorted(pins))
     return drawing
+
+
+def draw_fill(banks, sites):
+    """Decoupling capacitors between the inner-strip contacts of a fill."""
+    check_sites(sites)
+    width = round(sites * t.SITE_WIDTH, 3)
+    drawing = Drawing(width)
+    contacts = inner_contact_positions(width)
+    draw_ring(drawing, width, inner_contacts=contacts)
+
+    # one bank before the first inner contact, one after each of them
+    if len(banks) != len(contacts) + 1:
+        raise CellError(f"{len(banks)} capacitor banks for {len(contacts)} inner contacts")
+    lefts = [t.EDGE_TO_ACT] + [x + INNER_PAD_CLEARANCE for x in contacts]
+    rights = [x - INNER_PAD_CLEARANCE for x in contacts] + [width - t.EDGE_TO_ACT]
+    for index, bank in enumerate(banks):
+        columns = bank.columns()
+        need = right_edge(layout(columns)[-1])
+        left = lefts[index] if index == 0 else rights[index] - need
+        draw_row(drawing, columns, {}, left=left)
+    return drawing
+
+
+# Pin landings
+
+VIA_HALF_X = t.VIA1_SIZE / 2 + t.VIA1_ENCLOSURE      # 0.105
+VIA_HALF_Y = t.VIA1_SIZE / 2 + t.VIA1_ENDCAP         # 0.145
+EDGE_KEEP = t.M1_SPACE / 2                           # metal keeps half a space from the cell's sides
+
+
+def land_pins(drawing, nets):
+    """Give every pin a Via1 landing at a site centre on a track, joined to its metal on that track."""
+    labels = []
+    for net in nets:
+        found = find_landing(drawing, net)
+        if found is None:
+            raise CellError(f"pin {net} has no clean Via1 landing on a Metal2 track")
+        boxes, x, y = found
+        for box in boxes:
+            drawing.box("Metal1", *box, net=net)
+        labels.append((net, x, y))
+    drawing.labels = [label for label in drawing.labels if label[0] not in nets] + labels
+
+
+def find_landing(drawing, net):
+    own = drawing.region("Metal1", net=net)
+    others = drawing.region("Metal1", exclude=net)
+    half = t.M1_WIDTH / 2
+    candidates = []
+    for track in range(1, t.TRACKS - 1):
+        y = t.track_y(track)
+        line = db.Region(db.Box(dbu(0), dbu(y - half), dbu(drawing.width), dbu(y + half)))
+        crossing = own & line
+        if crossing.is_empty():
+            continue
+        for site in range(int(round(drawing.width / t.SITE_WIDTH))):
+            x = t.site_centre(site)
+            boxes = [polygon.bbox() for polygon in crossing.each()]
+            box = min(boxes, key=lambda item: abs(x - (item.left + item.right) / 2000))
+            candidates.append((abs(x - (box.left + box.right) / 2000), abs(track - 5.5), track, x, y, box))
+    for _, _, track, x, y, box in sorted(candidates, key=lambda item: item[:4]):
+        target = (box.left + box.right) / 2000
+        pad = (x - VIA_HALF_X, y - VIA_HALF_Y, x + VIA_HALF_X, y + VIA_HALF_Y)
+        # the stub is as tall as the pad, so no notch is left between pad and pin
+        stub = (min(x, target), y - VIA_HALF_Y, max(x, target), y + VIA_HALF_Y)
+        shapes = db.Region()
+        for left, bottom, right, top in (pad, stub):
+            shapes.insert(db.Box(dbu(left), dbu(bottom), dbu(right), dbu(top)))
+        bbox = shapes.bbox()
+        if bbox.left < dbu(EDGE_KEEP) or bbox.right > dbu(drawing.width - EDGE_KEEP):
+            continue
+        if not (shapes.sized(dbu(t.M1_SPACE) - 1) & others).is_empty():
+            continue
+        return [pad, stub], x, y
+    return None
 
 
 def write_gds(name, path, sites=None):
     drawing = draw(name, sites)
-    layout = db.Layout()
-    layout.dbu = t.DBU
-    cell = layout.create_cell(name)
-    drawing.write(layout, cell)
+    layout_ = db.Layout()
+    layout_.dbu = t.DBU
+    cell = layout_.create_cell(name)
+    drawing.write(layout_, cell)
     os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
-    layout.write(path)
+    layout_.write(path)
     return drawing

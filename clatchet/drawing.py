@@ -44,11 +44,15 @@ class Drawing:
         return [(box, shape_net) for layer, box, shape_net in self.shapes
                 if layer == "Metal1" and (net is None or shape_net == net)]
 
-    def region(self, layer):
+    def region(self, layer, net=None, exclude=None):
+        """Merged shapes of a layer, of one net only or of every net but one."""
         region = db.Region()
-        for shape_layer, (x1, y1, x2, y2), _ in self.shapes:
-            if shape_layer == layer:
-                region.insert(db.Box(dbu(x1), dbu(y1), dbu(x2), dbu(y2)))
+        for shape_layer, (x1, y1, x2, y2), shape_net in self.shapes:
+            if shape_layer != layer or (net is not None and shape_net != net):
+                continue
+            if exclude is not None and shape_net == exclude:
+                continue
+            region.insert(db.Box(dbu(x1), dbu(y1), dbu(x2), dbu(y2)))
         return region.merged()
 
     def pins(self):

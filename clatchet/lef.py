@@ -39,8 +39,8 @@ def cell_lef(name, sites=None):
     drawing = draw(name, sites)
     spec = CELLS[name]
     lines = [HEADER.rstrip("\n"), "VERSION 5.8 ;", "BUSBITCHARS \"[]\" ;", "DIVIDERCHAR \"/\" ;", ""]
-    lines += [f"MACRO {name}", "  CLASS CORE ;" if spec["function"] not in ("fill", "tap") else
-              ("  CLASS CORE SPACER ;" if spec["function"] == "fill" else "  CLASS CORE WELLTAP ;"),
+    lines += [f"MACRO {name}", "  CLASS CORE ;" if spec["function"] not in ("fill", "decap", "tap") else
+              ("  CLASS CORE SPACER ;" if spec["function"] in ("fill", "decap") else "  CLASS CORE WELLTAP ;"),
               f"  FOREIGN {name} 0 0 ;", "  ORIGIN 0 0 ;",
               f"  SIZE {number(drawing.width)} BY {number(t.HEIGHT)} ;",
               "  SYMMETRY X Y ;", f"  SITE {t.SITE_NAME} ;"]

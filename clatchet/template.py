@@ -54,14 +54,16 @@ STRIP_WIDTH = CONT_SIZE + 2 * CONT_ACT_ENCLOSURE            # 0.30
 OUTER_PSD_HALF = STRIP_WIDTH / 2 + PSD_PACT_PWELL           # 0.18
 TOP_NWELL = HEIGHT + STRIP_WIDTH / 2 + NW_TIE_ENCLOSURE     # 5.43
 
-# Inner ring strips and the middle gap
+# Inner ring strips and the middle gap, which holds two GatPoly runs
 NMOS_TOP = 1.46
 INNER_STRIP_WIDTH = ACT_WIDTH                               # 0.15
 INNER_PTAP_BOTTOM = 1.90
 INNER_PTAP_TOP = INNER_PTAP_BOTTOM + INNER_STRIP_WIDTH      # 2.05
-NWELL_EDGE = INNER_PTAP_TOP + NW_TO_PTAP                    # 2.29
-INNER_NTAP_BOTTOM = NWELL_EDGE + NW_TIE_ENCLOSURE           # 2.53
-INNER_NTAP_TOP = INNER_NTAP_BOTTOM + INNER_STRIP_WIDTH      # 2.68
+MIDDLE_RUNS = 2
+MIDDLE_GAP = 2 * GATE_TO_ACT + MIDDLE_RUNS * GATE_LENGTH + (MIDDLE_RUNS - 1) * GATE_SPACE  # 0.58
+INNER_NTAP_BOTTOM = INNER_PTAP_TOP + MIDDLE_GAP             # 2.63
+INNER_NTAP_TOP = INNER_NTAP_BOTTOM + INNER_STRIP_WIDTH      # 2.78
+NWELL_EDGE = INNER_NTAP_BOTTOM - NW_TIE_ENCLOSURE           # 2.39
 INNER_PSD_BOTTOM = NMOS_TOP + PSD_TO_NGATE                  # 1.76
 INNER_PSD_TOP = INNER_PTAP_TOP + PSD_PACT_PWELL             # 2.08
 INNER_CONTACT_PITCH = 5.0
@@ -72,27 +74,53 @@ CLOSURE_PSD_INSIDE = CLOSURE_WIDTH + PSD_PACT_PWELL         # 0.18
 CLOSURE_PSD_OUTSIDE = PSD_WIDTH - CLOSURE_PSD_INSIDE        # 0.13
 SIDE_NWELL = NW_TIE_ENCLOSURE                               # 0.24
 
-# Device bands
-NMOS_BOTTOM_LIMIT = OUTER_PSD_HALF + PSD_TO_NGATE           # 0.48
-PMOS_BOTTOM = 3.16
-PMOS_TOP_LIMIT = HEIGHT - STRIP_WIDTH / 2 - PSD_TO_NACT_NWELL - PSD_PGATE  # 4.56
-NMOS_HEAD_Y = 4 * M1_PITCH                                  # 1.68, track 4
-PMOS_HEAD_Y = 7 * M1_PITCH                                  # 2.94, track 7
+# Device bands and the gate heads between each band and its inner strip
 HEAD_SIZE = CONT_SIZE + 2 * CONT_POLY_ENCLOSURE             # 0.30
+NMOS_BOTTOM_LIMIT = OUTER_PSD_HALF + PSD_TO_NGATE           # 0.48
+NMOS_HEAD_Y = 4 * M1_PITCH                                  # 1.68, track 4
+PMOS_HEAD_Y = INNER_NTAP_TOP + GATE_TO_ACT + HEAD_SIZE / 2  # 3.00
+PMOS_BOTTOM = PMOS_HEAD_Y + CONT_SIZE / 2 + POLY_CONT_TO_ACT  # 3.22
+PMOS_TOP_LIMIT = HEIGHT - STRIP_WIDTH / 2 - PSD_TO_NACT_NWELL - PSD_PGATE  # 4.56
 
 # Clearances from a cell edge to the devices of a slice
 EDGE_TO_ACT = CLOSURE_PSD_INSIDE + PSD_TO_NACT_PWELL        # 0.36
 EDGE_TO_GATE = CLOSURE_PSD_INSIDE + PSD_TO_NGATE            # 0.48
 
-# Source and drain column beside a gate
-STRAP_WIDTH = CONT_SIZE + 2 * M1_ENDCAP                     # 0.26
-SD_EXTENSION = ACT_CONT_TO_POLY + CONT_SIZE + CONT_ACT_ENCLOSURE    # 0.34
+# Columns of a slice
+STRAP_WIDTH = CONT_SIZE + 2 * M1_ENDCAP                     # 0.26, pads and rail straps
+WIRE_WIDTH = M1_WIDTH                                       # 0.16, signal straps
 SD_CONT_OFFSET = GATE_LENGTH / 2 + ACT_CONT_TO_POLY + CONT_SIZE / 2  # 0.255 gate centre to contact centre
+DOGBONE_OFFSET = GATE_LENGTH / 2 + GATE_TO_ACT + STRIP_WIDTH / 2     # 0.285 gate centre to a narrow finger's pad
+TIE_WIDTH = CONT_SIZE                                       # 0.16, source tie run to the outer strip
+TIE_OFFSET = GATE_LENGTH / 2 + GATE_TO_ACT + TIE_WIDTH / 2  # 0.215 gate centre to tie centre
+SHARED_PITCH = GATE_LENGTH + GATE_SPACE                     # 0.31 gates of a series stack
+HEAD_SHIFT = WIRE_WIDTH + M1_SPACE - SD_CONT_OFFSET         # 0.085 head contact moved off a gate beside a drain
+HEAD_TO_STRAP = WIRE_WIDTH + M1_SPACE                       # 0.34 head contact to a strap of another net
 
-# Inverter primitive PMOS to NMOS width ratio
+# Contact rows next to the middle: only one row, so tracks 2 and 9 stay clear
+NMOS_CONTACT_TOP = NMOS_TOP - CONT_ACT_ENCLOSURE            # 1.39
+PMOS_CONTACT_BOTTOM = PMOS_BOTTOM + CONT_ACT_ENCLOSURE      # 3.29
+
+# PMOS to NMOS width ratio of each primitive
 INVERTER_RATIO = 1.5
+TRANSMISSION_GATE_RATIO = 1.0
+CLOCKED_INVERTER_RATIO = 1.5
+C_ELEMENT_RATIO = 1.25
+MOS_CAP_DELAY_RATIO = 1.5
 NMOS_MAX_WIDTH = NMOS_TOP - NMOS_BOTTOM_LIMIT               # 0.98
-PMOS_MAX_WIDTH = PMOS_TOP_LIMIT - PMOS_BOTTOM               # 1.40
+PMOS_MAX_WIDTH = PMOS_TOP_LIMIT - PMOS_BOTTOM               # 1.34
+
+# Gate capacitors: the field between two ties and the outer strip must keep Act.e
+ACT_ENCLOSED_AREA = 0.15                                    # Act.e
+CAP_HOLE_WIDTH = 2 * TIE_OFFSET - TIE_WIDTH                 # 0.27
+CAP_HOLE_HEIGHT = math.ceil(ACT_ENCLOSED_AREA / CAP_HOLE_WIDTH / GRID - 1e-9) * GRID  # 0.56
+NMOS_CAP_MAX_WIDTH = NMOS_TOP - STRIP_WIDTH / 2 - CAP_HOLE_HEIGHT                   # 0.75
+PMOS_CAP_MAX_WIDTH = HEIGHT - STRIP_WIDTH / 2 - CAP_HOLE_HEIGHT - PMOS_BOTTOM       # 1.11
+
+# GatPoly runs in the field between a band and its outer strip
+NMOS_FIELD_BOTTOM = STRIP_WIDTH / 2 + GATE_TO_ACT           # 0.22
+PMOS_FIELD_TOP = HEIGHT - STRIP_WIDTH / 2 - GATE_TO_ACT     # 4.82
+RUN_PITCH = GATE_LENGTH + GATE_SPACE                        # 0.31
 
 
 # derived values to the precision of the grid

@@ -1,0 +1,373 @@
+# Columns of a slice, their placement and their shapes
+#
+# A slice is a list of columns shared by both halves of the row: a tie (source
+# diffusion run out to the outer ring strip, so no Metal1 reaches the rail), a
+# gate, or a contacted drain whose strap crosses the middle. Consecutive gates
+# of one net in a half share a GatPoly head bar between the band and the inner
+# strip. A net that several columns of one slice carry is joined on the
+# channel that the slice's join table names.
+
+import itertools
+from dataclasses import dataclass, replace
+
+from clatchet import template as t
+from clatchet.primitives.params import ParameterError, parse_count, parse_width
+
+RAILS = ("VDD", "VSS")
+OFFSETS = (-t.HEAD_SHIFT, 0.0, t.HEAD_SHIFT)
+PAD_PITCH = t.HEAD_SIZE + t.GATE_SPACE                      # 0.48 heads of two nets
+PAD_TO_GATE = t.HEAD_SIZE / 2 + t.GATE_LENGTH / 2 + t.GATE_SPACE  # 0.395 head of one net to a gate of another
+HALF_TIE = t.TIE_WIDTH / 2
+HALF_DRAIN = t.STRIP_WIDTH / 2
+EXHAUSTIVE_GATES = 6
+
+# Metal1 of the drains and heads
+NMOS_STRAP_BOTTOM = t.NMOS_CONTACT_TOP - t.CONT_SIZE - t.M1_ENDCAP    # 1.18
+PMOS_STRAP_TOP = t.PMOS_CONTACT_BOTTOM + t.CONT_SIZE + t.M1_ENDCAP    # 3.50
+NMOS_HEAD_BOTTOM = t.NMOS_HEAD_Y - t.CONT_SIZE / 2 - t.M1_ENDCAP      # 1.55
+PMOS_HEAD_TOP = t.PMOS_HEAD_Y + t.CONT_SIZE / 2 + t.M1_ENDCAP         # 3.13
+NMOS_PAD_TOP = t.track_y(5) + t.M1_WIDTH / 2 + 0.02                   # 2.20
+PMOS_PAD_BOTTOM = t.track_y(6) - t.M1_WIDTH / 2 - 0.01                # 2.43
+
+# Lower GatPoly run of the middle gap, for joins inside a slice
+MIDDLE_RUN_BOTTOM = t.INNER_PTAP_TOP + t.GATE_TO_ACT                  # 2.12
+MIDDLE_CONTACT_Y = MIDDLE_RUN_BOTTOM + t.HEAD_SIZE / 2                # 2.27
+
+
+@dataclass
+class Column:
+    kind: str
+    nmos: str = None
+    pmos: str = None
+    owner: object = None
+    x: float = 0.0
+    head: float = 0.0
+
+
+def tie():
+    return Column("tie")
+
+
+def gate(nmos, pmos=None):
+    return Column("gate", nmos, pmos or nmos)
+
+
+def drain(net):
+    return Column("drain", net, net)
+
+
+def same(first, second):
+    return first.kind == second.kind and first.nmos == second.nmos and first.pmos == second.pmos
+
+
+class Slice:
+    """Base of every primitive slice."""
+
+    name = "slice"
+    pins = ()
+    ratio = 1.0
+    largest_units = None
+    joins = {}
+
+    def __init__(self, W="0.74u", nf="1", drive="1"):
+        self.width = parse_width("W", W)
+        self.nf = parse_count("nf", nf)
+        self.drive = parse_count("drive", drive)
+        if self.largest_units is not None:
+            parse_count("nf", nf, self.largest_units)
+            if self.nf * self.drive > self.largest_units:
+                raise ParameterError(f"drive = {drive!r} with nf = {nf!r} gives {self.nf * self.drive} units, "
+                                     f"above the largest of {self.largest_units} for {self.name}")
+        self.pmos_width = t.snap(self.width * self.ratio)
+        if not self.fits(self.width):
+            raise ParameterError(f"W = {W!r} is above the row's largest {self.name} width of {self.largest_width()}u")
+        self.check_span(span(self.columns()))
+
+    @classmethod
+    def fits(cls, width):
+        return width <= t.NMOS_MAX_WIDTH and t.snap(width * cls.ratio) <= t.PMOS_MAX_WIDTH
+
+    @classmethod
+    def largest_width(cls):
+        width = t.NMOS_MAX_WIDTH
+        while not cls.fits(width):
+            width = t.snap(width - t.GRID)
+        return width
+
+    def check_span(self, span):
+        """A slice wider than the inner-contact pitch would need inner-strip contacts inside its ring."""
+        width = 2 * t.EDGE_TO_ACT + span
+        if width > t.INNER_CONTACT_PITCH:
+            raise ParameterError(f"nf = {str(self.nf)!r} with drive = {str(self.drive)!r} makes the {self.name} slice "
+                                 f"{width:.2f} um wide, above the {t.INNER_CONTACT_PITCH} um that its ring holds "
+                                 f"without inner-strip contacts")
+
+    @property
+    def units(self):
+        return self.nf * self.drive
+
+    def unit(self):
+        raise NotImplementedError
+
+    def columns(self):
+        """Units side by side, every other one mirrored, sharing a tie or drain where they meet."""
+        columns = []
+        for index in range(self.units):
+            unit = self.unit()
+            columns = merge(columns, unit if index % 2 == 0 else unit[::-1])
+        return [replace(column, owner=self) for column in columns]
+
+
+def merge(columns, more):
+    if columns and more and more[0].kind in ("tie", "drain") and same(columns[-1], more[0]):
+        more = more[1:]
+    return columns + list(more)
+
+
+# Placement
+
+def narrow(column):
+    owner = column.owner
+    return owner is not None and min(owner.width, owner.pmos_width) < t.STRIP_WIDTH
+
+
+def adjacent_gap(left, right):
+    kinds = (left.kind, right.kind)
+    if kinds in (("tie", "gate"), ("gate", "tie")):
+        return t.TIE_OFFSET
+    if kinds == ("gate", "gate"):
+        return t.SHARED_PITCH
+    if kinds in (("gate", "drain"), ("drain", "gate")):
+        dogbone = narrow(left if left.kind == "gate" else right)
+        return t.DOGBONE_OFFSET if dogbone else t.SD_CONT_OFFSET
+    if kinds in (("drain", "tie"), ("tie", "drain")):
+        return HALF_DRAIN + t.ACT_SPACE + HALF_TIE
+    if kinds == ("drain", "drain"):
+        return 2 * HALF_DRAIN + t.ACT_SPACE
+    if kinds == ("tie", "tie"):
+        return 2 * HALF_TIE + t.ACT_SPACE
+    raise ValueError(f"no spacing for {kinds}")
+
+
+def bar_partner(columns, first, second):
+    """True when two gates are consecutive gates of the same nets in both halves."""
+    between = [column for column in columns[first + 1:second] if column.kind == "gate"]
+    return not between and columns[first].nmos == columns[second].nmos and columns[first].pmos == columns[second].pmos
+
+
+def place(columns, offsets, left=0.0):
+    """x of every column for the given head offsets, each as far left as the rules allow."""
+    placed = []
+    gate_index = 0
+    for index, column in enumerate(columns):
+        column = replace(column)
+        if column.kind == "gate":
+            column.head = offsets[gate_index]
+            gate_index += 1
+        if not placed:
+            column.x = left + (HALF_TIE if column.kind == "tie" else HALF_DRAIN)
+            placed.append(column)
+            continue
+        x = placed[-1].x + adjacent_gap(placed[-1], column)
+        for earlier_index in range(len(placed) - 1, max(-1, len(placed) - 6), -1):
+            earlier = placed[earlier_index]
+            if column.kind == "gate" and earlier.kind == "gate" and not bar_partner(columns, earlier_index, index):
+                x = max(x, earlier.x + earlier.head - column.head + PAD_PITCH,
+                        earlier.x - column.head + PAD_TO_GATE,
+                        earlier.x + earlier.head + PAD_TO_GATE)
+            elif column.kind == "gate" and earlier.kind == "drain":
+                x = max(x, earlier.x - column.head + t.HEAD_TO_STRAP)
+            elif column.kind == "drain" and earlier.kind == "gate":
+                x = max(x, earlier.x + earlier.head + t.HEAD_TO_STRAP)
+        column.x = round(x, 4)
+        placed.append(column)
+    return placed
+
+
+def right_edge(column):
+    return column.x + (HALF_TIE if column.kind == "tie" else HALF_DRAIN)
+
+
+def layout(columns, left=0.0):
+    """Columns placed with the head offsets that give the narrowest row."""
+    gates = sum(1 for column in columns if column.kind == "gate")
+    if gates <= EXHAUSTIVE_GATES:
+        best = None
+        for offsets in itertools.product(OFFSETS, repeat=gates):
+            placed = place(columns, offsets, left)
+            key = (round(right_edge(placed[-1]), 4), [abs(value) for value in offsets])
+            if best is None or key < best[0]:
+                best = (key, placed)
+        return best[1]
+
+    # long rows: one gate at a time, looking at the column after it
+    offsets = []
+    for number in range(gates):
+        choices = []
+        for value in OFFSETS:
+            trial = offsets + [value] + [0.0] * (gates - number - 1)
+            placed = place(columns, trial, left)
+            cut = [i for i, column in enumerate(placed) if column.kind == "gate"][number]
+            stop = min(cut + 1, len(placed) - 1)
+            choices.append((round(placed[stop].x, 4), abs(value), value))
+        offsets.append(min(choices)[2])
+    return place(columns, offsets, left)
+
+
+def span(columns):
+    placed = layout(columns)
+    return right_edge(placed[-1])
+
+
+# Shapes
+
+def bars(placed, half):
+    """Runs of consecutive gates of one net in a half, as lists of columns."""
+    groups = []
+    for column in placed:
+        if column.kind != "gate":
+            continue
+        net = getattr(column, half)
+        if groups and getattr(groups[-1][-1], half) == net:
+            groups[-1].append(column)
+        else:
+            groups.append([column])
+    return groups
+
+
+def contact_column(group, half):
+    # a PMOS gate on VSS contacts at its last gate, away from the NMOS gate's VDD strap
+    if half == "pmos" and getattr(group[0], half) == "VSS":
+        return group[-1]
+    return group[0]
+
+
+def draw_row(drawing, columns, joins, left=0.0, pins=()):
+    """Draw placed columns between the rings, label the pins and return the features of every net."""
+    placed = layout(columns, left)
+    features = {}
+
+    def feature(net, x, kind):
+        features.setdefault(net, []).append((round(x, 4), kind))
+
+    # bands, ties and drains
+    for index, column in enumerate(placed):
+        if column.kind == "gate":
+            owner = column.owner
+            low = placed[index - 1].x - (HALF_TIE if placed[index - 1].kind == "tie" else HALF_DRAIN)
+            high = right_edge(placed[index + 1])
+            drawing.box("Activ", low, t.NMOS_TOP - owner.width, high, t.NMOS_TOP)
+            pmos_top = t.PMOS_BOTTOM + owner.pmos_width
+            drawing.box("Activ", low, t.PMOS_BOTTOM, high, pmos_top)
+            # one pSD box over the band and any narrow finger's drain pads, so no notch is left
+            psd_top = t.PMOS_BOTTOM + max(owner.pmos_width + t.PSD_PGATE, t.STRIP_WIDTH + t.PSD_PACT_NWELL)
+            drawing.box("pSD", low - t.PSD_PACT_NWELL, t.PMOS_BOTTOM - t.PSD_PGATE,
+                        high + t.PSD_PACT_NWELL, psd_top)
+        elif column.kind == "tie":
+            drawing.box("Activ", column.x - HALF_TIE, 0, column.x + HALF_TIE, t.NMOS_TOP - t.KIT_MIN_WIDTH)
+            drawing.box("Activ", column.x - HALF_TIE, t.PMOS_BOTTOM + t.KIT_MIN_WIDTH, column.x + HALF_TIE, t.HEIGHT)
+        else:
+            draw_drain(drawing, column, placed, index)
+            feature(column.nmos, column.x, "drain")
+
+    # gates, head bars and head contacts
+    for column in placed:
+        if column.kind != "gate":
+            continue
+        owner = column.owner
+        length = t.GATE_LENGTH / 2
+        drawing.box("GatPoly", column.x - length, t.NMOS_TOP - owner.width - t.GATE_ENDCAP,
+                    column.x + length, t.NMOS_TOP + t.GATE_TO_ACT)
+        drawing.box("GatPoly", column.x - length, t.PMOS_BOTTOM - t.GATE_TO_ACT,
+                    column.x + length, t.PMOS_BOTTOM + owner.pmos_width + t.GATE_ENDCAP)
+    pad = t.HEAD_SIZE / 2
+    heads = {}
+    for half, head_y in (("nmos", t.NMOS_HEAD_Y), ("pmos", t.PMOS_HEAD_Y)):
+        for group in bars(placed, half):
+            low = group[0].x + group[0].head - pad
+            high = group[-1].x + group[-1].head + pad
+            drawing.box("GatPoly", low, head_y - pad, high, head_y + pad)
+            chosen = contact_column(group, half)
+            x = chosen.x + chosen.head
+            contact = t.CONT_SIZE / 2
+            drawing.box("Cont", x - contact, head_y - contact, x + contact, head_y + contact)
+            heads.setdefault(round(x, 4), {})[half] = getattr(chosen, half)
+
+    # head metal: a strap across the middle, a pad, or a strap to a rail
+    wire = t.WIRE_WIDTH / 2
+    for x, nets in sorted(heads.items()):
+        nmos, pmos = nets.get("nmos"), nets.get("pmos")
+        if nmos is not None and nmos == pmos:
+            drawing.box("Metal1", x - wire, NMOS_HEAD_BOTTOM, x + wire, PMOS_HEAD_TOP, net=nmos)
+            feature(nmos, x, "gate")
+            continue
+        if nmos == "VDD":
+            drawing.box("Metal1", x - wire, NMOS_HEAD_BOTTOM, x + wire, t.HEIGHT, net="VDD")
+        elif nmos is not None:
+            drawing.box("Metal1", x - wire, NMOS_HEAD_BOTTOM, x + wire, NMOS_PAD_TOP, net=nmos)
+            feature(nmos, x, "nmos")
+        if pmos == "VSS":
+            drawing.box("Metal1", x - wire, 0, x + wire, PMOS_HEAD_TOP, net="VSS")
+        elif pmos is not None:
+            drawing.box("Metal1", x - wire, PMOS_PAD_BOTTOM, x + wire, PMOS_HEAD_TOP, net=pmos)
+            feature(pmos, x, "pmos")
+
+    # joins of nets with several features
+    for net, items in features.items():
+        if net in RAILS or len(items) < 2:
+            continue
+        if net not in joins:
+            raise ParameterError(f"net {net} has {len(items)} columns and no join in this slice")
+        draw_join(drawing, net, sorted(items), joins[net])
+
+    # pin labels on the first feature of each net
+    for net, items in sorted(features.items()):
+        if net in pins:
+            x, kind = sorted(items)[0]
+            y = t.track_y(6) if kind in ("drain", "pmos") else t.track_y(5)
+            drawing.label(net, x, y)
+    return placed, features
+
+
+def draw_drain(drawing, column, placed, index):
+    contact = t.CONT_SIZE / 2
+    half = t.STRIP_WIDTH / 2
+    x = column.x
+    neighbours = [placed[i] for i in (index - 1, index + 1) if 0 <= i < len(placed) and placed[i].kind == "gate"]
+    nmos_width = min(item.owner.width for item in neighbours)
+    pmos_width = min(item.owner.pmos_width for item in neighbours)
+
+    # a narrow finger keeps a full contact pad of Activ at its drain
+    drawing.box("Activ", x - half, t.NMOS_TOP - max(nmos_width, t.STRIP_WIDTH), x + half, t.NMOS_TOP)
+    drawing.box("Activ", x - half, t.PMOS_BOTTOM, x + half, t.PMOS_BOTTOM + max(pmos_width, t.STRIP_WIDTH))
+
+    # one contact row next to the middle in each half
+    drawing.box("Cont", x - contact, t.NMOS_CONTACT_TOP - t.CONT_SIZE, x + contact, t.NMOS_CONTACT_TOP)
+    drawing.box("Cont", x - contact, t.PMOS_CONTACT_BOTTOM, x + contact, t.PMOS_CONTACT_BOTTOM + t.CONT_SIZE)
+    wire = t.WIRE_WIDTH / 2
+    drawing.box("Metal1", x - wire, NMOS_STRAP_BOTTOM, x + wire, PMOS_STRAP_TOP, net=column.nmos)
+
+
+def draw_join(drawing, net, items, channel):
+    wire = t.WIRE_WIDTH / 2
+    first, last = items[0][0], items[-1][0]
+    if channel.startswith("m1:"):
+        track = int(channel[3:])
+        y = t.track_y(track)
+        for x, kind in items:
+            if track < 4:
+                top = NMOS_HEAD_BOTTOM if kind in ("gate", "nmos") else NMOS_STRAP_BOTTOM
+                drawing.box("Metal1", x - wire, y - wire, x + wire, top, net=net)
+            elif track > 8:
+                bottom = PMOS_HEAD_TOP if kind in ("gate", "pmos") else PMOS_STRAP_TOP
+                drawing.box("Metal1", x - wire, bottom, x + wire, y + wire, net=net)
+        drawing.box("Metal1", first - wire, y - wire, last + wire, y + wire, net=net)
+    elif channel == "poly:middle":
+        pad = t.HEAD_SIZE / 2
+        contact = t.CONT_SIZE / 2
+        drawing.box("GatPoly", first, MIDDLE_RUN_BOTTOM, last, MIDDLE_RUN_BOTTOM + t.GATE_LENGTH)
+        for x, _ in items:
+            drawing.box("GatPoly", x - pad, MIDDLE_CONTACT_Y - pad, x + pad, MIDDLE_CONTACT_Y + pad)
+            drawing.box("Cont", x - contact, MIDDLE_CONTACT_Y - contact, x + contact, MIDDLE_CONTACT_Y + contact)
+    else:
+        raise ValueError(f"unknown join channel {channel}")
