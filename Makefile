@@ -7,7 +7,7 @@ export PDK = ihp-sg13g2
 SIGNOFF ?= signoff
 CELLS = clatchet_inv_x1 clatchet_tap clatchet_fill_x1 clatchet_fill_x4 clatchet_fill_x16
 
-.PHONY: all gds lef extract lib verilog block signoff test pytest views narrow venv clean
+.PHONY: all gds lef extract fillcap lib verilog block signoff test pytest views narrow venv clean
 
 all: venv gds lef verilog extract
 
@@ -30,6 +30,10 @@ verilog:
 
 extract: gds
 	$(SIGNOFF) extract signoff/clatchet.toml $(CELLS)
+
+# capacitance and leakage of the decoupling fills, on the netlists that extract wrote
+fillcap:
+	$(PYTHON) -m clatchet.fillcap
 
 # copy the views just built over the committed ones
 views: lef verilog
@@ -62,7 +66,7 @@ test: venv
 	@$(STAGE); set -e; \
 	stage "python tests" $(MAKE) --no-print-directory pytest; \
 	stage "layout, LEF, extraction" $(MAKE) --no-print-directory all; \
-	stage "characterisation" $(MAKE) --no-print-directory lib; \
+	stage "characterisation" $(MAKE) --no-print-directory fillcap lib; \
 	stage "routed block" $(MAKE) --no-print-directory block; \
 	stage "signoff run" $(MAKE) --no-print-directory signoff; \
 	echo "open items (signoff/pending):"; grep -v '^\s*#' signoff/pending | grep -v '^\s*$$' || true

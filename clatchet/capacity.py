@@ -15,9 +15,12 @@ def free_tracks(drawing, left, right):
     metal = drawing.region("Metal1")
     if metal.is_empty():
         raise CapacityError("the drawing has no Metal1, so it holds no rails")
-    rails = metal.interacting(db.Region(db.Box(dbu(left), dbu(-0.01), dbu(right), dbu(0.01))))
-    if rails.is_empty():
-        raise CapacityError("the drawing has no VSS rail on track 0")
+    if left >= right:
+        raise CapacityError(f"the span from {left} to {right} um is empty")
+    for name, y in (("VSS", 0.0), ("VDD", t.HEIGHT)):
+        rail = metal.interacting(db.Region(db.Box(dbu(left), dbu(y - 0.01), dbu(right), dbu(y + 0.01))))
+        if rail.is_empty():
+            raise CapacityError(f"the drawing has no {name} rail at y = {y} um")
     tracks = []
     for index in range(1, t.TRACKS - 1):
         y = t.track_y(index)
@@ -100,3 +103,47 @@ def pin_spans(drawing, nets):
         spans[net] = sorted(tuple(value * t.DBU for value in (box.left, box.bottom, box.right, box.top))
                             for box in (polygon.bbox() for polygon in region.each()))
     return spans
+
+
+# Slices and widths that the library uses
+TABLE = [
+    ("inverter", "0.74u"),
+    ("inverter", "0.44u"),
+    ("inverter", "0.3u"),
+    ("transmission_gate", "0.3u"),
+    ("clocked_inverter", "0.3u"),
+    ("c_element", "0.44u"),
+    ("mos_cap_delay", "0.3u"),
+    ("ring_tie", None),
+]
+
+
+def table():
+    """Passes of every slice in TABLE, measured on the slice drawn alone in its ring."""
+    from clatchet.cells import draw_slices
+    from clatchet.primitives import PRIMITIVES
+    from clatchet.primitives.ring_tie import RingTie
+    from clatchet.primitives.slice import layout, right_edge
+
+    rows = []
+    for kind, width in TABLE:
+        item = RingTie() if kind == "ring_tie" else PRIMITIVES[kind](W=width)
+        drawing = draw_slices([item], inner_contacts=[])
+        names = passes(drawing)
+        span = right_edge(layout(item.columns())[-1])
+        rows.append((kind, width or "-", round(span, 3), names))
+    return rows
+
+
+def main():
+    print(f"{'slice':18s} {'W':6s} {'span':>6s}  M1 tracks        middle  nfield  pfield  total")
+    for kind, width, span, names in table():
+        tracks = ",".join(name[3:] for name in names if name.startswith("m1."))
+        counts = [sum(1 for name in names if name.startswith(prefix)) for prefix in ("middle", "nfield", "pfield")]
+        print(f"{kind:18s} {width:6s} {span:6.3f}  {tracks or 'none':16s} {counts[0]:6d}  {counts[1]:6d}  "
+              f"{counts[2]:6d}  {len(names):5d}")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

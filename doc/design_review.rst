@@ -157,6 +157,74 @@ table names that part and its row in ``signoff/pending``.
        each node kind. The row in ``signoff/pending`` is
        ``plan:bench:strike``.
 
+Findings on the first cells and their review
+--------------------------------------------
+
+R12 came from the first five cells, and R14 to R17 from a review of the
+changes that followed them. R13 belongs to the least-area build of the next
+cells and is not carried here yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 26 7 27 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R12, an empty wide fill can never be proven least
+     - An empty four-site fill drawn at three sites is still a legal fill,
+       so the least-area fault is never caught. The same holds at sixteen
+       sites.
+     - medium
+     - Only the one-site fill is empty. ``clatchet_fill_x4`` and
+       ``clatchet_fill_x16`` are decoupling fills whose capacitor fingers
+       set their width.
+     - The faults ``least_area_clatchet_fill_x4`` and
+       ``least_area_clatchet_fill_x16`` of ``signoff run`` are caught, on
+       Gat.d among other rules, and ``lvs`` passes on both fills.
+       ``tests/test_least_area.py`` checks that the stated banks do not fit
+       one site narrower.
+   * - R14, a fill defined as the largest capacitor that fits proves nothing
+     - At three sites no capacitor fits, so the rule yields the legal empty
+       fill again. The capacitors also leak, which a fill without Liberty
+       hides.
+     - medium
+     - The banks are stated in ``clatchet/cells.py`` and in the README's
+       table (2 fingers, and 7 and 6 fingers, of NMOS 0.74 um and PMOS
+       1.10 um by 0.13 um), and the narrower build keeps them.
+     - The least-area faults of both fills; ``make fillcap`` measures each
+       fill's capacitance and leakage on its extracted netlist and fails
+       beyond 40 % of the hand value. The Liberty with the leakage and the
+       placement in the routed block wait for their issues
+       (``plan:view:liberty``, ``plan:block:micropipeline``).
+   * - R15, slices of one cell spaced for the ring closure
+     - Four inverter slices packed at the 0.36 um a slice keeps from the ring
+       closure need 5.04 um, where 0.21 um joints need 4.59 um.
+     - high
+     - The slice engine in ``clatchet/primitives/slice.py`` places every
+       column at the least distance the rules give. Slices meet at Act.b or
+       share a tie or drain column, in the natural and in the narrower build.
+     - ``tests/test_slices.py`` measures a two-slice joint of 0.21 um in both
+       halves and a shared column. The least-area faults of the multi-slice
+       cells come with those cells (``plan:fault:least_area_new_cells``).
+   * - R16, two of the three wiring levers give no spare
+     - With sources strapped to the rails no Metal1 track passes a
+       C-element or inverter slice, and the field holds two NMOS and three
+       PMOS runs only at the narrowest widths.
+     - medium
+     - @R16FIX@
+     - @R16TEST@
+   * - R17, a capacitor fill wired like the delay primitive shorts the rails
+     - A gate strap shared by both capacitors at one column would join the
+       NMOS gate on VDD and the PMOS gate on VSS.
+     - low
+     - Each bank contacts its NMOS gate bar at the first finger and strips
+       it to VDD, and its PMOS gate bar at the last finger with a strap to
+       VSS, so the two straps never meet.
+     - ``lvs`` and ``drc`` of both fills in ``signoff run``.
+
 Cases of the second review
 --------------------------
 

@@ -5,7 +5,10 @@ import tomllib
 import pytest
 
 from clatchet import template as t
-from clatchet.cells import CELLS, CellError, draw, natural_sites, required_width, slices_of
+from clatchet.cells import (CELLS, INNER_PAD_CLEARANCE, CellError, capacitors_of, draw, natural_sites,
+                            required_width, slices_of)
+from clatchet.primitives.slice import layout, right_edge
+from clatchet.ring import inner_contact_positions
 
 
 def cases(root):
@@ -48,6 +51,28 @@ def test_packed_slices_overfill_one_site_less(name):
     assert required_width(slices, packed=False) <= sites * t.SITE_WIDTH
 
 
+def bank_widths(name):
+    return [right_edge(layout(bank.columns())[-1]) for bank in capacitors_of(name)]
+
+
+def banks_fit(name, sites):
+    """True when the stated capacitor banks fit between the closures and inner contacts of a width."""
+    width = sites * t.SITE_WIDTH
+    edges = [t.EDGE_TO_ACT] + [x for contact in inner_contact_positions(width)
+                               for x in (contact - INNER_PAD_CLEARANCE, contact + INNER_PAD_CLEARANCE)]
+    edges.append(width - t.EDGE_TO_ACT)
+    rooms = [edges[index + 1] - edges[index] for index in range(0, len(edges), 2)]
+    return len(rooms) == len(bank_widths(name)) and all(
+        need <= room + 1e-9 for need, room in zip(bank_widths(name), rooms))
+
+
+@pytest.mark.parametrize("name", [name for name in CELLS if CELLS[name].get("capacitors")])
+def test_capacitor_banks_overfill_one_site_less(name):
+    sites = natural_sites(name)
+    assert banks_fit(name, sites)
+    assert not banks_fit(name, sites - 1), f"{name} keeps its capacitors in {sites - 1} sites"
+
+
 @pytest.mark.parametrize("name", [name for name in CELLS if natural_sites(name) > 1])
 def test_narrower_build_draws(name):
     sites = natural_sites(name)
@@ -58,12 +83,12 @@ def test_narrower_build_draws(name):
 
 
 def device_left(drawing):
-    return min(polygon.bbox().left for polygon in drawing.region("Activ").each()
-               if polygon.bbox().left > 0) / 1000
+    # the ties join the devices' Activ to the ring, so read the drawn boxes before they merge
+    return min(x1 for layer, (x1, _, _, _), _ in drawing.shapes if layer == "Activ" and x1 > t.CLOSURE_WIDTH)
 
 
 def test_packed_inverter_moves_to_rule_minimum():
-    natural, packed = draw("clatchet_inv_x1"), draw("clatchet_inv_x1", 3)
+    natural, packed = draw("clatchet_inv_x1"), draw("clatchet_inv_x1", natural_sites("clatchet_inv_x1") - 1)
     assert device_left(packed) == pytest.approx(t.EDGE_TO_ACT)
     assert device_left(natural) > t.EDGE_TO_ACT
     assert "Y" in packed.pins() and "A" in packed.pins()

@@ -7,26 +7,25 @@ import subprocess
 
 import klayout.db as db
 import pytest
+from conftest import KINDS
 
-from clatchet import cells, pcell
+from clatchet import pcell
 from clatchet.drawing import LAYERS
 
 GOOD = [
-    {"W": "0.74u", "nf": "1", "drive": "1"},
-    {"W": "0.74u", "nf": "2", "drive": "1"},
-    {"W": "0.15u", "nf": "3", "drive": "2"},
-    {"W": "0.93u", "nf": "1", "drive": "4"},
-    {"W": "0.5u", "nf": "4", "drive": "1"},
+    {"W": "0.3u", "nf": "2", "drive": "1"},
+    {"W": "0.15u", "nf": "1", "drive": "2"},
 ]
 
 BAD = [
     ("W", "abc"),
     ("W", ""),
     ("W", "0.742u"),
-    ("W", "0.1u"),
+    ("W", "0.145u"),
     ("W", "5u"),
     ("nf", "0"),
     ("nf", "1.5"),
+    ("nf", "9"),
     ("drive", "-1"),
     ("drive", "x"),
 ]
@@ -37,8 +36,11 @@ import pya
 print("libraries", " ".join(pya.Library.library_names()))
 layout = pya.Layout()
 layout.technology_name = "sg13g2"
-cell = layout.create_cell("inverter", "clatchet", {"W": "0.74u", "nf": "2", "drive": "1"})
-print("shapes", sum(cell.shapes(index).size() for index in layout.layer_indexes()))
+for kind in {kinds!r}:
+    cell = layout.create_cell(kind, "clatchet", {{}})
+    shapes = sum(cell.shapes(index).size() for index in layout.layer_indexes())
+    errors = cell.shapes(layout.error_layer()).size()
+    print("shapes", kind, shapes, errors)
 """
 
 
@@ -48,11 +50,11 @@ def library():
     return db.Library.library_by_name("clatchet", "sg13g2")
 
 
-def variant(library, params):
+def variant(library, kind, params):
     layout = db.Layout()
     layout.dbu = 0.001
     layout.technology_name = "sg13g2"
-    index = layout.add_pcell_variant(library, library.layout().pcell_id("inverter"), params)
+    index = layout.add_pcell_variant(library, library.layout().pcell_id(kind), params)
     return layout, layout.cell(index)
 
 
@@ -73,12 +75,18 @@ def written(drawing):
     return shapes_by_layer(layout, cell)
 
 
-# Check the registration
+def error_texts(layout, cell):
+    return [shape.text.string for shape in cell.shapes(layout.error_layer()).each() if shape.is_text()]
+
+
+# Register every primitive under its name
 def test_library_registered(library):
     assert library is not None
     assert library.technologies() == ["sg13g2"]
     assert library.description
-    assert library.layout().pcell_names() == ["inverter"]
+    assert sorted(library.layout().pcell_names()) == sorted(KINDS)
+    for kind in KINDS:
+        assert library.layout().pcell_declaration(kind) is not None, kind
 
 
 # Replace the library on a second registration
@@ -90,36 +98,42 @@ def test_register_replaces():
     assert db.Library.library_by_name("clatchet", "sg13g2").id() == second.id()
 
 
-# Compare the PCell with the direct drawing
-@pytest.mark.parametrize("params", GOOD, ids=lambda params: "-".join(params.values()))
-def test_good_parameters_draw(library, inverter_drawing, params):
-    layout, cell = variant(library, params)
-    expected = written(inverter_drawing(**params))
+# Draw the defaults as the direct drawing does
+@pytest.mark.parametrize("kind", KINDS)
+def test_defaults_draw(library, kind):
+    layout, cell = variant(library, kind, {})
+    expected = written(pcell.draw_primitive(kind))
+    assert not error_texts(layout, cell)
     assert shapes_by_layer(layout, cell) == expected
-    assert "Activ" in expected and "GatPoly" in expected
+    assert "Activ" in expected and "GatPoly" in expected and "Metal1" in expected
 
 
-# Match the default to clatchet_inv_x1
-def test_default_is_inv_x1(library):
-    layout, cell = variant(library, {})
-    assert shapes_by_layer(layout, cell) == written(cells.draw("clatchet_inv_x1"))
+# Draw other parameters as the direct drawing does
+@pytest.mark.parametrize("params", GOOD, ids=lambda params: "-".join(params.values()))
+@pytest.mark.parametrize("kind", KINDS)
+def test_good_parameters_draw(library, kind, params):
+    layout, cell = variant(library, kind, params)
+    assert not error_texts(layout, cell)
+    assert shapes_by_layer(layout, cell) == written(pcell.draw_primitive(kind, **params))
 
 
-# Draw nothing for a bad parameter
+# Draw nothing for a bad parameter and name it in the error
 @pytest.mark.parametrize("name, value", BAD)
-def test_bad_parameter_draws_nothing(library, name, value):
-    layout, cell = variant(library, {name: value})
+@pytest.mark.parametrize("kind", KINDS)
+def test_bad_parameter_draws_nothing(library, kind, name, value):
+    layout, cell = variant(library, kind, {name: value})
     assert all(cell.shapes(index).is_empty() for index in layout.layer_indexes())
-    errors = [shape.text.string for shape in cell.shapes(layout.error_layer()).each() if shape.is_text()]
+    assert not shapes_by_layer(layout, cell)
+    errors = error_texts(layout, cell)
     assert errors, "no error text in the cell"
     assert re.search(rf"\b{name} = {re.escape(repr(value))}", errors[0]), errors[0]
 
 
-# Load the library in a headless KLayout
-def test_headless_klayout(root, tmp_path, inverter_drawing):
+# Load the library in a headless KLayout and draw every primitive
+def test_headless_klayout(root, tmp_path):
     assert shutil.which("klayout"), "klayout is not on PATH"
     script = tmp_path / "load.py"
-    script.write_text(HEADLESS_SCRIPT)
+    script.write_text(HEADLESS_SCRIPT.format(kinds=KINDS))
     kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout")
     env = dict(os.environ, KLAYOUT_PATH=os.pathsep.join([os.path.join(root, "klayout"), kit]))
     result = subprocess.run(["klayout", "-zz", "-r", str(script)], cwd=tmp_path, env=env,
@@ -128,6 +142,10 @@ def test_headless_klayout(root, tmp_path, inverter_drawing):
     assert result.returncode == 0, result.stderr
     libraries = re.search(r"^libraries (.*)$", result.stdout, re.M).group(1).split()
     assert "clatchet" in libraries
-    count = int(re.search(r"^shapes (\d+)$", result.stdout, re.M).group(1))
-    expected = written(inverter_drawing("0.74u", "2", "1"))
-    assert count == sum(len(items) for items in expected.values())
+
+    counts = {kind: (int(shapes), int(errors))
+              for kind, shapes, errors in re.findall(r"^shapes (\w+) (\d+) (\d+)$", result.stdout, re.M)}
+    assert sorted(counts) == sorted(KINDS)
+    for kind in KINDS:
+        expected = written(pcell.draw_primitive(kind))
+        assert counts[kind] == (sum(len(items) for items in expected.values()), 0), kind

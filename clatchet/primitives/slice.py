@@ -8,6 +8,7 @@
 # channel that the slice's join table names.
 
 import itertools
+import math
 from dataclasses import dataclass, replace
 
 from clatchet import template as t
@@ -56,6 +57,10 @@ def drain(net):
     return Column("drain", net, net)
 
 
+def closure():
+    return Column("closure")
+
+
 def same(first, second):
     return first.kind == second.kind and first.nmos == second.nmos and first.pmos == second.pmos
 
@@ -73,6 +78,7 @@ class Slice:
         self.width = parse_width("W", W)
         self.nf = parse_count("nf", nf)
         self.drive = parse_count("drive", drive)
+        self.given = {"nf": nf, "drive": drive}
         if self.largest_units is not None:
             parse_count("nf", nf, self.largest_units)
             if self.nf * self.drive > self.largest_units:
@@ -95,12 +101,13 @@ class Slice:
         return width
 
     def check_span(self, span):
-        """A slice wider than the inner-contact pitch would need inner-strip contacts inside its ring."""
-        width = 2 * t.EDGE_TO_ACT + span
+        """A slice whose ring reaches the inner-contact pitch would need inner-strip contacts."""
+        sites = math.ceil((2 * t.EDGE_TO_ACT + span) / t.SITE_WIDTH - 1e-9)
+        width = sites * t.SITE_WIDTH
         if width > t.INNER_CONTACT_PITCH:
-            raise ParameterError(f"nf = {str(self.nf)!r} with drive = {str(self.drive)!r} makes the {self.name} slice "
-                                 f"{width:.2f} um wide, above the {t.INNER_CONTACT_PITCH} um that its ring holds "
-                                 f"without inner-strip contacts")
+            raise ParameterError(f"nf = {self.given['nf']!r} with drive = {self.given['drive']!r} makes the "
+                                 f"{self.name} slice {width:.2f} um wide in its ring, above the "
+                                 f"{t.INNER_CONTACT_PITCH} um that a ring holds without inner-strip contacts")
 
     @property
     def units(self):
@@ -131,8 +138,16 @@ def narrow(column):
     return owner is not None and min(owner.width, owner.pmos_width) < t.STRIP_WIDTH
 
 
+def half_extent(column):
+    # a gate's band reaches across the gate to the next gate of a series stack
+    return {"tie": HALF_TIE, "drain": HALF_DRAIN, "gate": HALF_DRAIN, "closure": t.CLOSURE_WIDTH / 2}[column.kind]
+
+
 def adjacent_gap(left, right):
     kinds = (left.kind, right.kind)
+    if "closure" in kinds:
+        other = right if left.kind == "closure" else left
+        return t.INNER_CLOSURE_CLEARANCE + half_extent(other)
     if kinds in (("tie", "gate"), ("gate", "tie")):
         return t.TIE_OFFSET
     if kinds == ("gate", "gate"):
@@ -165,7 +180,7 @@ def place(columns, offsets, left=0.0):
             column.head = offsets[gate_index]
             gate_index += 1
         if not placed:
-            column.x = left + (HALF_TIE if column.kind == "tie" else HALF_DRAIN)
+            column.x = left + half_extent(column)
             placed.append(column)
             continue
         x = placed[-1].x + adjacent_gap(placed[-1], column)
@@ -185,7 +200,7 @@ def place(columns, offsets, left=0.0):
 
 
 def right_edge(column):
-    return column.x + (HALF_TIE if column.kind == "tie" else HALF_DRAIN)
+    return column.x + half_extent(column)
 
 
 def layout(columns, left=0.0):
@@ -254,7 +269,7 @@ def draw_row(drawing, columns, joins, left=0.0, pins=()):
     for index, column in enumerate(placed):
         if column.kind == "gate":
             owner = column.owner
-            low = placed[index - 1].x - (HALF_TIE if placed[index - 1].kind == "tie" else HALF_DRAIN)
+            low = placed[index - 1].x - half_extent(placed[index - 1])
             high = right_edge(placed[index + 1])
             drawing.box("Activ", low, t.NMOS_TOP - owner.width, high, t.NMOS_TOP)
             pmos_top = t.PMOS_BOTTOM + owner.pmos_width
@@ -263,6 +278,8 @@ def draw_row(drawing, columns, joins, left=0.0, pins=()):
             psd_top = t.PMOS_BOTTOM + max(owner.pmos_width + t.PSD_PGATE, t.STRIP_WIDTH + t.PSD_PACT_NWELL)
             drawing.box("pSD", low - t.PSD_PACT_NWELL, t.PMOS_BOTTOM - t.PSD_PGATE,
                         high + t.PSD_PACT_NWELL, psd_top)
+        elif column.kind == "closure":
+            draw_closure(drawing, column.x)
         elif column.kind == "tie":
             drawing.box("Activ", column.x - HALF_TIE, 0, column.x + HALF_TIE, t.NMOS_TOP - t.KIT_MIN_WIDTH)
             drawing.box("Activ", column.x - HALF_TIE, t.PMOS_BOTTOM + t.KIT_MIN_WIDTH, column.x + HALF_TIE, t.HEIGHT)
@@ -327,6 +344,15 @@ def draw_row(drawing, columns, joins, left=0.0, pins=()):
             y = t.track_y(6) if kind in ("drain", "pmos") else t.track_y(5)
             drawing.label(net, x, y)
     return placed, features
+
+
+def draw_closure(drawing, x):
+    """Tie Activ from each outer strip to its inner strip, as the ring closes at a cell edge."""
+    half = t.CLOSURE_WIDTH / 2
+    psd = t.PSD_WIDTH / 2
+    drawing.box("Activ", x - half, -t.STRIP_WIDTH / 2, x + half, t.INNER_PTAP_TOP)
+    drawing.box("pSD", x - psd, -t.OUTER_PSD_HALF, x + psd, t.INNER_PSD_TOP)
+    drawing.box("Activ", x - half, t.INNER_NTAP_BOTTOM, x + half, t.HEIGHT + t.STRIP_WIDTH / 2)
 
 
 def draw_drain(drawing, column, placed, index):

@@ -6,9 +6,9 @@
 
 [[cell]]
 name = "clatchet_inv_x1"
-sites = 4
-narrower_fails = "pSD.d"
-reason = "the packed inverter needs 1.53 um between its ring closures; three sites give 1.44 um"
+sites = 3
+narrower_fails = "pSD.j"
+reason = "the inverter needs 1.42 um between its ring closures; two sites give 0.96 um"
 
 [[cell]]
 name = "clatchet_tap"
@@ -23,11 +23,11 @@ reason = "one site is the least width of any cell, so it has no narrower build"
 [[cell]]
 name = "clatchet_fill_x4"
 sites = 4
-narrower_fails = "none"
-reason = "a fill's width is its function; three sites of ring are a legal fill, so the fault is a listed miss"
+narrower_fails = "Gat.d"
+reason = "two capacitor fingers need 1.74 um between the ring closures; three sites give 1.44 um"
 
 [[cell]]
 name = "clatchet_fill_x16"
 sites = 16
-narrower_fails = "none"
-reason = "a fill's width is its function; fifteen sites of ring are a legal fill, so the fault is a listed miss"
+narrower_fails = "Gat.d"
+reason = "banks of seven and six capacitor fingers fill both sides of the inner-strip contact; fifteen sites move the contact into the first bank"

@@ -1,14 +1,23 @@
 # clatchet
 
-clatchet is a library of guard-ringed row cells for IHP SG13G2, meant for space electronics that must keep its state through double-node upsets. Every cell sits on its own 0.48 um by 5.04 um site, carries a continuous ptap ring around its NMOS half and an ntap ring around its PMOS half, and is drawn by the project's own generator. The library will grow to plain and double-node-upset tolerant latches, clock gates and clock muxes. This release holds the row template, the `inverter` primitive and the first five row cells.
+clatchet is a library of guard-ringed row cells for IHP SG13G2, meant for space electronics that must keep its state through double-node upsets. Every cell sits on its own 0.48 um by 5.04 um site, carries a continuous ptap ring around its NMOS half and an ntap ring around its PMOS half, and is drawn by the project's own generator. The library will grow to plain and double-node-upset tolerant latches, clock gates and clock muxes. This release holds the row template, the five primitive PCells and the first five row cells.
 
 | Cell | Function | Width | Area |
 |---|---|---|---|
-| `clatchet_inv_x1` | Y = !A | 4 sites, 1.92 um | 9.68 um² |
+| `clatchet_inv_x1` | Y = !A | 3 sites, 1.44 um | 7.26 um² |
 | `clatchet_tap` | ties only | 1 site, 0.48 um | 2.42 um² |
 | `clatchet_fill_x1` | ring only | 1 site, 0.48 um | 2.42 um² |
-| `clatchet_fill_x4` | ring only | 4 sites, 1.92 um | 9.68 um² |
-| `clatchet_fill_x16` | ring with inner ties | 16 sites, 7.68 um | 38.71 um² |
+| `clatchet_fill_x4` | decoupling capacitor | 4 sites, 1.92 um | 9.68 um² |
+| `clatchet_fill_x16` | decoupling capacitor, inner ties | 16 sites, 7.68 um | 38.71 um² |
+
+The two wide fills are decoupling fills. Each holds NMOS gate capacitors on VDD and PMOS gate capacitors on VSS, with every source and drain tied to its ring, and keeps them in the least-area build. The capacitance and leakage come from `make fillcap`, an ngspice run on the extracted netlist at typ_1p20V_25C (AC at 1 MHz for the capacitance, operating point for the leakage). The hand value is the channel area under the gates times the kit's oxide capacitance, with the model's lateral diffusion taken off the drawn length, and `make fillcap` fails when the two differ by more than 40 %.
+
+| Cell | NMOS capacitor | PMOS capacitor | Capacitance | Hand value | Leakage |
+|---|---|---|---|---|---|
+| `clatchet_fill_x4` | 2 fingers, 0.74 um by 0.13 um | 2 fingers, 1.10 um by 0.13 um | 5.23 fF | 4.69 fF | 69 pA |
+| `clatchet_fill_x16` | 13 fingers, 0.74 um by 0.13 um | 13 fingers, 1.10 um by 0.13 um | 31.3 fF | 30.5 fF | 451 pA |
+
+The kit's sg13g2_decap_4 and sg13g2_decap_8 use 1 um long gates of 1.42 um2 and 2.84 um2 and leak 330 pA and 659 pA by their typical Liberty, so the clatchet fills hold less capacitance at the same width, in gates of the row's only length.
 
 The template and the rules behind every number are described in `doc/template.md`.
 
@@ -51,7 +60,17 @@ export KLAYOUT_PATH=$PWD/klayout:$PDK_ROOT/ihp-sg13g2/libs.tech/klayout
 klayout -e
 ```
 
-The `inverter` PCell takes `W` (the NMOS finger width, such as `"0.74u"`), `nf` (fingers of each device) and `drive` (copies of the device set in parallel) as strings, as the kit's own PCells do. The PMOS finger is 1.5 times `W`. A string that does not parse, a width below 0.15 um, off the 5 nm grid or above 0.93 um, and a count below one each raise an error that names the parameter and its value, and nothing is drawn. A layout must have its technology set to `sg13g2` for KLayout to offer the library. In a headless run, use `klayout -zz -r SCRIPT`, since `-b` turns off the autorun macro.
+The library holds five PCells, one for each primitive slice of the row. Each takes `W` (the NMOS finger width, such as `"0.74u"`), `nf` (fingers of each device) and `drive` (copies of the device set in parallel) as strings, as the kit's own PCells do, and draws the slice inside its own ring.
+
+| PCell | Devices | Pins | PMOS width | Largest W |
+|---|---|---|---|---|
+| `inverter` | 1 NMOS, 1 PMOS | A, Y | 1.5 W | 0.89 um |
+| `transmission_gate` | 1 NMOS, 1 PMOS in parallel | A, B, EN, ENB | W | 0.98 um |
+| `clocked_inverter` | 2 NMOS and 2 PMOS in series | A, CK, CKB, Y | 1.5 W | 0.89 um |
+| `c_element` | 2 NMOS and 2 PMOS in series, inverting, no keeper | A, B, Y | 1.5 W | 0.89 um |
+| `mos_cap_delay` | inverter, NMOS and PMOS capacitor on the middle node, inverter | A, Y | 1.5 W | 0.74 um |
+
+A string that does not parse, a width below 0.15 um, off the 5 nm grid or above the PCell's largest, and a count below one each raise an error that names the parameter and its value, and nothing is drawn. So does a count that would make the slice wider than 5 um, and a `clocked_inverter` of more than two units (`nf` times `drive`). A layout must have its technology set to `sg13g2` for KLayout to offer the library. In a headless run, use `klayout -zz -r SCRIPT`, since `-b` turns off the autorun macro. `doc/template.md` describes the slices, their joints and how many wires pass over each.
 
 ## How the primitives are drawn
 
@@ -61,7 +80,7 @@ The primitives are drawn with `klayout.db` from the rule values in `clatchet/tem
 
 | Folder | Contents |
 |---|---|
-| `clatchet/` | template, primitives, ring, cells, LEF writer, PCell library, capacity measure |
+| `clatchet/` | template, primitives (a module each), ring, cells, LEF writer, PCell library, capacity measure, wiring check |
 | `klayout/` | the macro that registers the PCell library |
 | `cells/` | hand-written CDL netlists and Verilog function templates |
 | `lef/`, `verilog/` | generated views, committed with their generator named |

@@ -1,25 +1,29 @@
 # Row template
 
-Every clatchet row cell is 5.04 um high, twelve Metal1 pitches of 0.42 um, and a whole number of 0.48 um sites wide (`clatchet_site`, class CORE, symmetry Y). VSS runs on track 0 and VDD on track 12, each centred on the cell edge. A ptap ring surrounds the NMOS half and an ntap ring surrounds the PMOS half. The outer strip of each ring lies under its rail, and the two inner strips meet across the middle of the cell. Every number below is held once in `clatchet/template.py`, and each rule is named as in the SG13G2 Layout Rules (section 5 for layers, section 7 for latch-up, section 8 for the digital boundary).
+Every clatchet row cell is 5.04 um high, twelve Metal1 pitches of 0.42 um, and a whole number of 0.48 um sites wide (`clatchet_site`, class CORE, symmetry Y). VSS runs on track 0 and VDD on track 12, each centred on the cell edge. A ptap ring surrounds the NMOS half and an ntap ring surrounds the PMOS half. The outer strip of each ring lies under its rail, and the two inner strips face each other across the middle of the cell. Every number below is held once in `clatchet/template.py`, and each rule is named as in the SG13G2 Layout Rules (section 5 for layers, section 7 for latch-up, section 8 for the digital boundary).
 
 ## Cross-section
 
-The heights are measured from the VSS edge of the cell. The fixed layers take 2.66 um of the height, which leaves 2.38 um for the NMOS and PMOS finger widths together.
+The heights are measured from the VSS edge of the cell.
 
 | Feature | y (um) | Rules that set it |
 |---|---|---|
 | VSS rail, Metal1 | -0.13 to 0.13 | width covers Cont (M1.c), track 1 pins keep M1.b |
 | Outer ptap strip, Activ | -0.15 to 0.15 | Cnt.a plus Cnt.c on both sides |
 | Outer ptap pSD | -0.18 to 0.18 | pSD.c1 |
+| GatPoly runs in the NMOS field | from 0.22, at a 0.31 pitch | Gat.d from the outer strip, Gat.a, Gat.b |
 | NMOS Activ band | up to 0.48 to 1.46 | pSD.j from the outer pSD, largest finger 0.98 um |
-| NMOS gate head contact | 1.60 to 1.76 (track 4) | Cnt.e above the NMOS Activ |
-| Head bar, GatPoly | 1.53 to 1.83 | Cnt.d, Gat.d |
+| NMOS drain contact row | 1.23 to 1.39 | Cnt.c below the band edge |
+| NMOS gate heads, GatPoly | 1.53 to 1.83, contact on track 4 | Gat.d above the band, Cnt.e, Cnt.d |
 | Inner ptap pSD | 1.76 to 2.08 | pSD.j from the NMOS gate, pSD.a |
-| Inner ptap strip, Activ | 1.90 to 2.05 | Gat.d from the head bar, Act.a |
-| NWell edge | 2.29 | NW.f from the inner ptap |
-| Inner ntap strip, Activ | 2.53 to 2.68 | NW.e, Act.a |
-| PMOS gate head contact | 2.86 to 3.02 (track 7) | Cnt.e below the PMOS Activ |
-| PMOS Activ band | 3.16 up to 4.56 | pSD.i and pSD.d1 from the outer ntap, largest finger 1.40 um |
+| Inner ptap strip, Activ | 1.90 to 2.05 | Gat.d from the heads, Act.a |
+| Middle GatPoly runs | 2.12 to 2.25 and 2.43 to 2.56 | Gat.d from both inner strips, Gat.b between them |
+| NWell edge | 2.39 | NW.e below the inner ntap |
+| Inner ntap strip, Activ | 2.63 to 2.78 | two middle runs, Act.a |
+| PMOS gate heads, GatPoly | 2.85 to 3.15, contact at 3.00 | Gat.d above the inner ntap, Cnt.d |
+| PMOS Activ band | 3.22 up to 4.56 | Cnt.e from the head contact, pSD.i and pSD.d1 below the outer ntap, largest finger 1.34 um |
+| PMOS drain contact row | 3.29 to 3.45 | Cnt.c above the band edge |
+| GatPoly runs in the PMOS field | down from 4.82, at a 0.31 pitch | Gat.d from the outer strip |
 | Outer ntap strip, Activ | 4.89 to 5.19 | Cnt.a plus Cnt.c |
 | VDD rail, Metal1 | 4.91 to 5.17 | as VSS |
 | NWell top | 5.43 | NW.e above the outer ntap |
@@ -29,39 +33,87 @@ The four numbers that the block and the mirrored rows depend on are these.
 | Number | Value | Reason |
 |---|---|---|
 | Rail width | 0.26 um | Covers the 0.16 um contacts of the outer strip (M1.c) and stays under 0.3 um, so M1.e never applies. A Via1 landing on track 1 or 11 is 0.21 um high (V1.a, V1.c) and keeps 0.185 um from the rail (M1.b). Tracks 1 and 11 are therefore pin tracks. |
-| NWell edge | y = 2.29 um | NW.f (0.24 um) above the inner ptap strip and NW.e (0.24 um) below the inner ntap strip. |
+| NWell edge | y = 2.39 um | NW.e (0.24 um) below the inner ntap strip, and 0.34 um above the inner ptap strip, more than NW.f asks. The inner strips are 0.58 um apart so that two GatPoly runs pass between them. |
 | pSD edges | y = 0.18 um and 1.76 to 2.08 um | pSD.c1 around the ptap strips, pSD.j (0.30 um) from every NMOS gate, and pSD.a (0.31 um) for the inner bar. |
 | Ring strip widths | 0.30 um outer, 0.15 um inner and closures | The outer strips carry a contact under the rail at every site centre (Cnt.a, Cnt.c). The inner strips and the closures are Act.a wide and uncontacted, except at the inner contacts below. |
 
-The outer strips straddle the cell edge, so a mirrored row above or below merges its strip and its rail with this cell's. The ring closures at the left and right edges are 0.15 um of Activ that touches the cell edge, so abutting cells merge their closures into one 0.30 um strip. The ptap closure's pSD reaches 0.13 um past the edge, and the NWell reaches 0.24 um past it (NW.e), exactly as the kit's own cells draw their wells beyond the outline. A cell of one site has no room for a ring with a hole (Act.b), so the tap and the one-site fill fill each ring with tie Activ.
+The outer strips straddle the cell edge, so a mirrored row above or below merges its strip and its rail with this cell's. The ring closures at the left and right edges are 0.15 um of Activ that touches the cell edge, so abutting cells merge their closures into one 0.30 um strip. The ptap closure's pSD reaches 0.13 um past the edge, and the NWell reaches 0.24 um past it (NW.e), as the kit's own cells draw their wells beyond the outline. A cell of one site has no room for a ring with a hole (Act.b), so the tap and the one-site fill fill each ring with tie Activ.
 
-## Devices in a slice
+## Slices
 
-An NMOS source or drain column needs 0.36 um from the cell edge (the closure's pSD plus pSD.d) and an NMOS gate needs 0.48 um (pSD.j). The PMOS half gives the same 0.36 um and 0.48 um from pSD.d1 and pSD.i, so both halves share one set of columns. A contacted column sits 0.255 um from the gate centre (Cnt.f), so contacted fingers repeat every 0.51 um. A finger narrower than 0.30 um keeps a 0.30 um contact pad of Activ at each column, which starts a poly spacing from the gate (Gat.d), and those fingers repeat every 0.57 um.
+A primitive is a full-height slice: a row of columns that both halves share. The cell generator places slices side by side and closes both rings at the cell's edges. Three kinds of column make every primitive.
 
-Each half joins its gates with one GatPoly head bar between the device and the inner strip, contacted above source column 0 on track 4 (NMOS) or track 7 (PMOS). A 0.26 um Metal1 strap joins the two head contacts across the middle. Source columns strap to their rails, and drain columns strap across the middle between the two halves. Contacts fill each column from the edge next to the head bar, which keeps every strap end 0.21 um from the head contact's metal (M1.b).
+| Column | NMOS half | PMOS half |
+|---|---|---|
+| Tie | The source diffusion runs down as a 0.16 um strip to the outer ptap strip. | The source diffusion runs up to the outer ntap strip. |
+| Gate | A straight GatPoly finger with a 0.30 um head pad at track 4. | A finger with its head pad at y = 3.00 um. |
+| Drain | One contact in the row next to the middle. | One contact in the row next to the middle. |
 
-The inverter primitive fixes the PMOS width at 1.5 times the NMOS width, so its largest NMOS finger is 0.93 um. Its first column sits on a site centre, so that input A lands on a Metal2 track at track 5 and output Y lands on the next site centre at track 6.
+A tie is an abutted tie of the kit (rules pSD.e and pSD.f): the n+ source meets the p+ ring strip at the pSD edge, and the silicide joins them. No Metal1 reaches a rail from a device, so the tracks between the rails and the contact rows stay free. A drain's Metal1 strap (0.16 um) runs from the NMOS contact to the PMOS contact across the middle. Consecutive gates of one net in a half share a head bar, and the bar's first gate carries the contact. Where the NMOS and PMOS gates of a column are one net, a strap joins the two head contacts. A gate that is on one net in one half only (EN, ENB, CK, CKB) gets a pad that reaches towards the middle. A head contact moves 0.085 um off its gate, away from a neighbouring drain, so that its metal keeps M1.b from the drain strap without widening the contacted pitch. A finger narrower than 0.30 um keeps a full 0.30 um contact pad of Activ at its drain.
+
+| Neighbours | Centre to centre (um) | Rule |
+|---|---|---|
+| Tie and gate | 0.215 | Gat.d from the tie strip, Act.c beyond the last gate |
+| Gate and gate of a series stack | 0.31 | Gat.b; more where two head pads of different nets meet (0.48, Gat.b) |
+| Gate and drain | 0.255, or 0.285 for a finger under 0.30 um | Cnt.f, or Gat.d to the drain's pad; at least 0.34 from a head contact (M1.b) |
+| Drain and tie, drain and drain | 0.44, 0.51 | Act.b |
+| Ring tie and a device | 0.335 plus the device's half width | pSD.a and pSD.d |
+
+Slices of one cell meet at the least joint that these rules give: Act.b (0.21 um) between facing Activ, or one shared column where the two slices end in the same tie or drain. The narrower build keeps those joints. No slice keeps the 0.36 um that a device needs from the ring closure except at the cell's two edges.
+
+### Ratios
+
+`W` is the NMOS finger width. The PMOS width is W times the primitive's ratio.
+
+| Primitive | Ratio | Reason |
+|---|---|---|
+| `inverter` | 1.5 | The kit's lv PMOS drives less current per width than its NMOS, and 1.5 is the usual compromise between rise delay and input capacitance. The library's 0.74 um by 1.11 um inverter fits both bands. |
+| `transmission_gate` | 1.0 | The two devices conduct in parallel, each over part of the swing. Equal widths keep one column pitch in both halves and leave the PMOS field free for three runs at 0.30 um. |
+| `clocked_inverter` | 1.5 | Both halves are two-device stacks, so the inverter's balance holds. |
+| `c_element` | 1.5 | As the clocked inverter. The DNU latch's C-elements are the widest slices it has, and the PMOS band is not what limits them. |
+| `mos_cap_delay` | 1.5 | The two inverters follow the inverter. The capacitors take the same widths. |
+
+The largest W follows from the bands: 0.89 um for the ratio 1.5 and 0.98 um for the transmission gate. The delay slice stops at 0.74 um, because its capacitor fingers leave a hole in the Activ between two ties and the outer strip, which must keep 0.15 um2 (Act.e).
+
+### Fingers and units
+
+`nf` times `drive` units are drawn side by side, every other one mirrored, so that neighbouring units share a tie or a drain. A net that several units carry is joined inside the slice on the channel that the primitive's join table gives.
+
+| Primitive | Joins |
+|---|---|
+| `inverter` | Y on track 6 |
+| `transmission_gate` | A on track 2, B on track 9 |
+| `clocked_inverter` | CK on track 2, CKB on track 9 |
+| `c_element` | A on track 2, B on track 9, Y on the lower middle run |
+| `mos_cap_delay` | the middle node on track 5, Y on track 6 |
+
+Each half has room for one such join beyond its contact row, because a strap that reaches an outer track crosses the inner one. The clocked inverter has four nets and would need a fourth channel from three units on, so it stops at two units and rejects more. A slice drawn alone must also stay within 5 um, the width from which its ring would need inner-strip contacts, and a count that makes it wider is rejected with the parameter's name.
 
 ## Pass capacity
 
-A horizontal Metal1 wire can pass a slice only where no strap crosses its track, and a GatPoly run can pass only in the gap between the inner strips (2.12 to 2.46 um, Gat.d from both). `clatchet.capacity` measures both on a drawn cell.
+A horizontal Metal1 wire passes a slice where no strap crosses its track, and a GatPoly run passes where it keeps Gat.b from every poly and Gat.d from every Activ over the slice's width. `clatchet.capacity` measures both on the drawn slice. The table comes from `python -m clatchet.capacity` on the committed generator.
 
-| Slice | Metal1 tracks that pass | GatPoly runs in the middle | Ties butted to the ring |
-|---|---|---|---|
-| inverter | none | 1 | none |
-| empty ring (fill) | 1 to 11 | 1 | none |
+| Slice | W (um) | Span (um) | Metal1 tracks | Middle runs | NMOS field runs | PMOS field runs | Passes |
+|---|---|---|---|---|---|---|---|
+| inverter | 0.74, 0.44, 0.30 | 0.70 | 1, 2, 9, 10, 11 | 2 | 0 | 0 | 7 |
+| transmission_gate | 0.30 | 0.98 | 1, 2, 9, 10, 11 | 2 | 2 | 3 | 12 |
+| clocked_inverter | 0.30 | 1.18 | 1, 2, 9, 10, 11 | 2 | 0 | 0 | 7 |
+| c_element | 0.44 | 1.18 | 1, 2, 9, 10, 11 | 2 | 0 | 0 | 7 |
+| mos_cap_delay | 0.30 | 2.04 | 1, 2, 9, 10, 11 | 2 | 0 | 0 | 7 |
+| ring tie | none | 0.15 | 1 to 11 | 2 | 0 | 0 | 13 |
 
-The inverter's column 0 carries the VSS strap, the input strap and the VDD strap one above the other, so it closes every track. The other primitives and the DNU latch's slice order are not drawn yet. Until they are checked against these capacities, the template is not frozen, and `signoff/pending` lists it.
+The ties cross both fields, so only the transmission gate, which has none, keeps its field runs. Tracks 3 to 8 carry the drain and gate straps. The five free tracks come from three changes to the first template: the sources tie to the outer strips with no strap, each half has one contact row next to the middle, and the inner strips moved 0.10 um apart for a second middle run.
 
 ## Latch-up ties
 
-Every tie Activ must lie within 6 um of a contact (LU.d and LU.d1), measured along the Activ. The closures join the inner strips to the contacted outer strips at both edges of every cell, so the inner strips need no contact of their own in cells up to about 7 um wide. A cell of 5 um or more carries ceil(width / 5 um) - 1 inner contacts, spread over its width at site centres. Each contact sits in a 0.30 um pad of tie Activ on the device side of its strip and is strapped to its rail with 0.30 um of Metal1. `clatchet_fill_x16` (7.68 um) carries one pair at x = 4.08 um and shows this on a cell with nothing else in it. The tap cell contacts both of its solid ties and straps them to the rails.
+Every tie Activ must lie within 6 um of a contact (LU.d and LU.d1), measured along the Activ. The closures join the inner strips to the contacted outer strips at both edges of every cell. A fill of 5 um or more carries ceil(width / 5 um) - 1 inner contacts, spread over its width at site centres, each in a 0.30 um pad of tie Activ strapped to its rail with 0.30 um of Metal1. `clatchet_fill_x16` (7.68 um) carries one pair at x = 4.08 um. The tap cell contacts both of its solid ties and straps them to the rails.
+
+A wide cell made of slices closes its rings inside with ring ties instead: a 0.15 um closure of each ring from the outer to the inner strip, with no Metal1, so every track still passes. The kit's DRC, run while designing, passed a 15.36 um ring with three ring ties and a 7.68 um ring with none, and reported LU.d and LU.d1 on an 11.52 um ring with none. A cell therefore places a ring tie at least every 5 um.
 
 ## Digital boundary marker
 
-The cells do not draw the kit's DigiBnd layer. Inside it, the kit changes Cnt.c from 0.07 um to 0.05 um and relaxes NW.c1, NW.d1, NW.e1 and NW.f1, which apply to thick-oxide devices only. The smaller contact enclosure would shorten every column end by 0.02 um but does not save a site on the inverter, whose packed span stays above three sites. The marker is left out, so the cells pass the analog rule set as drawn.
+The cells do not draw the kit's DigiBnd layer. Inside it, the kit changes Cnt.c from 0.07 um to 0.05 um and relaxes NW.c1, NW.d1, NW.e1 and NW.f1, which apply to thick-oxide devices only. The smaller contact enclosure would shorten every column end by 0.02 um but saves no site on the inverter. The marker is left out, so the cells pass the analog rule set as drawn.
 
 ## Least-area build
 
-A cell generator accepts its width in sites. Below the natural width it packs every slice to the rule minimum, with column 0 at the closure clearance and the Metal2 pin landings dropped, then closes both rings at the narrower width. The kit's DRC then decides, and `tests/cases/least_area.toml` names the rule that fails for each cell.
+A cell generator accepts its width in sites. Below the natural width it packs the slices against the left closure and drops the Metal2 pin landings, then closes both rings at the narrower width. A decoupling fill keeps its stated capacitor fingers. The kit's DRC then decides, and `tests/cases/least_area.toml` names the rule that fails for each cell. `clatchet_inv_x1` needs 1.42 um between its ring closures and so fits three sites.
