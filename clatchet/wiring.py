@@ -126,7 +126,7 @@ def parse(data, source="plan"):
     if not isinstance(nets, dict):
         raise WiringError(f"{source} has no [nets] table")
 
-    # elements in their order
+    # read the elements in their order
     order = []
     for index, item in enumerate(elements):
         if not isinstance(item, dict) or not isinstance(item.get("name"), str):
@@ -139,7 +139,7 @@ def parse(data, source="plan"):
             raise WiringError(f"{source}: element {name} has pins that are not a table of net names")
         order.append(Element(name, str(item.get("kind")), item.get("W"), dict(pins)))
 
-    # sizes, each with its reason
+    # read the sizes, each with its reason
     sizes = data.get("size", [])
     if not isinstance(sizes, list) or not all(isinstance(item, dict) for item in sizes):
         raise WiringError(f"{source}: [[size]] entries are not tables")
@@ -149,7 +149,7 @@ def parse(data, source="plan"):
         for key in sorted(set(item) - SIZE_KEYS):
             problems.append(f"size {item.get('role', '?')} has an unknown key {key!r}")
 
-    # nets with their tracks
+    # read the nets with their tracks
     table = {}
     for name, item in nets.items():
         if not isinstance(item, dict):
@@ -167,6 +167,7 @@ class Measured:
     kind: str
     width: float
     passes: tuple
+    pins: tuple
     spans: dict
     drawing: object
 
@@ -183,7 +184,7 @@ def measure(kind, width):
     item = build_slice(kind, width)
     drawing = draw_slices([item], inner_contacts=[])
     spans = pin_spans(drawing, item.pins) if item.pins else {}
-    return Measured(kind, item.width, tuple(passes(drawing)), spans, drawing)
+    return Measured(kind, item.width, tuple(passes(drawing)), tuple(item.pins), spans, drawing)
 
 
 def track_height(track):
@@ -202,7 +203,6 @@ def track_height(track):
     return bottom, bottom + t.GATE_LENGTH
 
 
-@lru_cache(maxsize=None)
 def reach(kind, width, pin, track):
     """Tracks that a net on the track blocks where it reaches the pin's strap.
 
@@ -213,10 +213,18 @@ def reach(kind, width, pin, track):
     transmission gate, the only slice a field run passes, needs those tracks
     for its EN or ENB pin.
     """
+    blocked, reason = reach_or_reason(kind, width, pin, track)
+    if reason:
+        raise Unreachable(reason)
+    return blocked
+
+
+@lru_cache(maxsize=None)
+def reach_or_reason(kind, width, pin, track):
     measured = measure(kind, width)
     family = TRACK.match(track).group(1)
     if family in ("nfield", "pfield"):
-        raise Unreachable("a field run only passes a slice and never reaches a pin")
+        return None, "a field run only passes a slice and never reaches a pin"
     best = None
     reasons = []
     for box in measured.spans[pin]:
@@ -247,8 +255,8 @@ def reach(kind, width, pin, track):
         if best is None or len(blocked) < len(best):
             best = blocked
     if best is None:
-        raise Unreachable("; ".join(reasons))
-    return tuple(best)
+        return None, "; ".join(reasons)
+    return tuple(best), None
 
 
 def strap_conflict(drawing, pin, extension):
@@ -268,14 +276,16 @@ def strap_conflict(drawing, pin, extension):
 def check(plan, row=True):
     """Check a plan against the measured slices; every fault found is listed in the report.
 
-    With row False the ring ties are not measured, for a search that tries
-    many orders before the ties go in.
+    A track holds one net over a whole element, and a strap that crosses a
+    track to reach its pin takes that track for the whole element. With row
+    False the ring ties are not measured, for a search that tries many
+    orders before the ties go in.
     """
     errors = list(plan.problems)
     positions = {}
     measured = {}
 
-    # elements, kinds and pins
+    # measure every element and match its pins
     for index, element in enumerate(plan.order):
         if element.name in positions:
             errors.append(f"element {element.name} appears twice in the order")
@@ -297,7 +307,7 @@ def check(plan, row=True):
         if not any(size.get("kind") == element.kind and size.get("W") == element.width for size in plan.sizes):
             errors.append(f"element {element.name} ({element.kind}) has W = {element.width!r}, "
                           f"which no size entry of its kind gives")
-        pins = build_slice(element.kind, str(element.width)).pins
+        pins = measured[element.name].pins
         for pin in pins:
             if pin not in element.pins:
                 errors.append(f"pin {pin} of element {element.name} ({element.kind}) has no net")
@@ -305,7 +315,7 @@ def check(plan, row=True):
             if pin not in pins:
                 errors.append(f"net {net} touches element {element.name} ({element.kind}), which has no pin {pin}")
 
-    # nets and their ends
+    # find the ends of every net
     touches = {}
     for element in plan.order:
         for pin, net in element.pins.items():
@@ -340,7 +350,7 @@ def check(plan, row=True):
             errors.append(f"net {name} does not name its first and last element")
         spans[name] = (elements[0], elements[-1])
 
-    # tracks over every element
+    # count the tracks over every element
     loads = []
     for index, element in enumerate(plan.order):
         slice_ = measured.get(element.name)
@@ -364,7 +374,7 @@ def check(plan, row=True):
                 conflicts += len(nets) - 1
                 errors.append(f"nets {' and '.join(nets)} are both on {track} over element {element.name}")
 
-        # reach of every touched pin
+        # reach every touched pin
         blocked = {}
         for pin, net in sorted(element.pins.items()):
             if net not in touching or pin not in slice_.spans:
@@ -381,8 +391,8 @@ def check(plan, row=True):
         for name, nets in sorted(blocked.items()):
             for holder in holders.get(name, []):
                 conflicts += 1
-                errors.append(f"net {' and '.join(nets)} at element {element.name} blocks {name}, "
-                              f"which holds net {holder}")
+                subject = f"net {nets[0]} blocks" if len(nets) == 1 else f"nets {' and '.join(nets)} block"
+                errors.append(f"{subject} {name} at element {element.name}, which holds net {holder}")
         load_ = Load(element.name, element.kind, passing, touching, sorted(blocked), len(slice_.passes), conflicts)
         if load_.spare < 0:
             errors.append(f"element {element.name} ({element.kind}) needs {load_.demand} tracks and passes "
@@ -420,8 +430,12 @@ def closure_positions(plan):
 def check_ring_ties(plan, measured):
     if len(measured) != len(plan.order):
         return ["the row cannot be measured for its ring ties while an element is unknown"]
+    return closure_gaps(closure_positions(plan))
+
+
+def closure_gaps(positions):
+    """Faults for consecutive ring closures, given as (name, x) from left to right, beyond the pitch."""
     errors = []
-    positions = closure_positions(plan)
     for (first, x1), (second, x2) in zip(positions, positions[1:]):
         if x2 - x1 > t.INNER_CONTACT_PITCH + 1e-9:
             errors.append(f"{first} and {second} are {x2 - x1:.3f} um apart, "
@@ -470,7 +484,7 @@ def describe(report, plan):
         lines.append(f"Width: not measured ({error})")
     lines.append("")
     if report.errors:
-        lines.append(f"{len(report.errors)} faults:")
+        lines.append(f"{len(report.errors)} fault{'' if len(report.errors) == 1 else 's'}:")
         lines += [f"  {error}" for error in report.errors]
     else:
         lines.append("No faults.")

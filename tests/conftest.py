@@ -29,7 +29,7 @@ GATES_PER_UNIT = {
 # the clocked inverter stops at its two units first
 LARGEST_NF = {
     "inverter": 8,
-    "transmission_gate": 5,
+    "transmission_gate": 3,
     "clocked_inverter": 2,
     "c_element": 4,
     "mos_cap_delay": 2,

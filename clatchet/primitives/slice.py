@@ -21,6 +21,7 @@ PAD_TO_GATE = t.HEAD_SIZE / 2 + t.GATE_LENGTH / 2 + t.GATE_SPACE  # 0.395 head o
 HALF_TIE = t.TIE_WIDTH / 2
 HALF_DRAIN = t.STRIP_WIDTH / 2
 EXHAUSTIVE_GATES = 6
+SPLIT = t.HEAD_TO_STRAP / 2                                  # 0.17 each head of a split gate off its finger
 
 # Metal1 of the drains and heads
 NMOS_STRAP_BOTTOM = t.NMOS_CONTACT_TOP - t.CONT_SIZE - t.M1_ENDCAP    # 1.18
@@ -43,14 +44,23 @@ class Column:
     owner: object = None
     x: float = 0.0
     head: float = 0.0
+    split: bool = False
 
 
 def tie():
     return Column("tie")
 
 
-def gate(nmos, pmos=None):
-    return Column("gate", nmos, pmos or nmos)
+def gate(nmos, pmos=None, split=False):
+    return Column("gate", nmos, pmos or nmos, split=split)
+
+
+def head_x(column, half):
+    """x of a gate's head contact in a half; a split gate moves its two heads apart."""
+    shift = 0.0
+    if column.split:
+        shift = -SPLIT if half == "nmos" else SPLIT
+    return column.x + column.head + shift
 
 
 def drain(net):
@@ -177,7 +187,7 @@ def place(columns, offsets, left=0.0):
     for index, column in enumerate(columns):
         column = replace(column)
         if column.kind == "gate":
-            column.head = offsets[gate_index]
+            column.head = 0.0 if column.split else offsets[gate_index]
             gate_index += 1
         if not placed:
             column.x = left + half_extent(column)
@@ -187,13 +197,17 @@ def place(columns, offsets, left=0.0):
         for earlier_index in range(len(placed) - 1, max(-1, len(placed) - 6), -1):
             earlier = placed[earlier_index]
             if column.kind == "gate" and earlier.kind == "gate" and not bar_partner(columns, earlier_index, index):
-                x = max(x, earlier.x + earlier.head - column.head + PAD_PITCH,
-                        earlier.x - column.head + PAD_TO_GATE,
-                        earlier.x + earlier.head + PAD_TO_GATE)
+                for half in ("nmos", "pmos"):
+                    own = head_x(column, half) - column.x
+                    x = max(x, head_x(earlier, half) - own + PAD_PITCH,
+                            earlier.x - own + PAD_TO_GATE,
+                            head_x(earlier, half) + PAD_TO_GATE)
             elif column.kind == "gate" and earlier.kind == "drain":
-                x = max(x, earlier.x - column.head + t.HEAD_TO_STRAP)
+                for half in ("nmos", "pmos"):
+                    x = max(x, earlier.x - (head_x(column, half) - column.x) + t.HEAD_TO_STRAP)
             elif column.kind == "drain" and earlier.kind == "gate":
-                x = max(x, earlier.x + earlier.head + t.HEAD_TO_STRAP)
+                for half in ("nmos", "pmos"):
+                    x = max(x, head_x(earlier, half) + t.HEAD_TO_STRAP)
         column.x = round(x, 4)
         placed.append(column)
     return placed
@@ -301,22 +315,27 @@ def draw_row(drawing, columns, joins, left=0.0, pins=()):
     heads = {}
     for half, head_y in (("nmos", t.NMOS_HEAD_Y), ("pmos", t.PMOS_HEAD_Y)):
         for group in bars(placed, half):
-            low = group[0].x + group[0].head - pad
-            high = group[-1].x + group[-1].head + pad
+            # the bar covers every finger's full length, so each gate keeps its endcap (Gat.c)
+            low = min(min(head_x(column, half) - pad, column.x - t.GATE_LENGTH / 2) for column in group)
+            high = max(max(head_x(column, half) + pad, column.x + t.GATE_LENGTH / 2) for column in group)
             drawing.box("GatPoly", low, head_y - pad, high, head_y + pad)
             chosen = contact_column(group, half)
-            x = chosen.x + chosen.head
+            x = head_x(chosen, half)
             contact = t.CONT_SIZE / 2
             drawing.box("Cont", x - contact, head_y - contact, x + contact, head_y + contact)
             heads.setdefault(round(x, 4), {})[half] = getattr(chosen, half)
+            if chosen.split:
+                heads[round(x, 4)]["cross"] = True
 
     # head metal: a strap across the middle, a pad, or a strap to a rail
     wire = t.WIRE_WIDTH / 2
     for x, nets in sorted(heads.items()):
         nmos, pmos = nets.get("nmos"), nets.get("pmos")
-        if nmos is not None and nmos == pmos:
-            drawing.box("Metal1", x - wire, NMOS_HEAD_BOTTOM, x + wire, PMOS_HEAD_TOP, net=nmos)
-            feature(nmos, x, "gate")
+        if nmos is not None and nmos == pmos or nets.get("cross"):
+            # a split gate's one-half net still crosses the middle, so it can be reached from either side
+            net = nmos if nmos is not None else pmos
+            drawing.box("Metal1", x - wire, NMOS_HEAD_BOTTOM, x + wire, PMOS_HEAD_TOP, net=net)
+            feature(net, x, "gate")
             continue
         if nmos == "VDD":
             drawing.box("Metal1", x - wire, NMOS_HEAD_BOTTOM, x + wire, t.HEIGHT, net="VDD")

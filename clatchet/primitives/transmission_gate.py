@@ -5,7 +5,11 @@ from clatchet.primitives.slice import Slice, drain, gate
 
 
 class TransmissionGate(Slice):
-    """A to B through an NMOS on EN and a PMOS on ENB in parallel."""
+    """A to B through an NMOS on EN and a PMOS on ENB in parallel.
+
+    The two heads of the gate column sit 0.34 um apart, so EN and ENB each
+    get a strap across the middle and can be reached from either side.
+    """
 
     name = "transmission_gate"
     pins = ("A", "B", "EN", "ENB")
@@ -13,4 +17,4 @@ class TransmissionGate(Slice):
     joins = {"A": "m1:2", "B": "m1:9"}
 
     def unit(self):
-        return [drain("A"), gate("EN", "ENB"), drain("B")]
+        return [drain("A"), gate("EN", "ENB", split=True), drain("B")]

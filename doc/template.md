@@ -49,13 +49,13 @@ A primitive is a full-height slice: a row of columns that both halves share. The
 | Gate | A straight GatPoly finger with a 0.30 um head pad at track 4. | A finger with its head pad at y = 3.00 um. |
 | Drain | One contact in the row next to the middle. | One contact in the row next to the middle. |
 
-A tie is an abutted tie of the kit (rules pSD.e and pSD.f): the n+ source meets the p+ ring strip at the pSD edge, and the silicide joins them. No Metal1 reaches a rail from a device, so the tracks between the rails and the contact rows stay free. A drain's Metal1 strap (0.16 um) runs from the NMOS contact to the PMOS contact across the middle. Consecutive gates of one net in a half share a head bar, and the bar's first gate carries the contact. Where the NMOS and PMOS gates of a column are one net, a strap joins the two head contacts. A gate that is on one net in one half only (EN, ENB, CK, CKB) gets a pad that reaches towards the middle. A head contact moves 0.085 um off its gate, away from a neighbouring drain, so that its metal keeps M1.b from the drain strap without widening the contacted pitch. A finger narrower than 0.30 um keeps a full 0.30 um contact pad of Activ at its drain.
+A tie is an abutted tie of the kit (rules pSD.e and pSD.f): the n+ source meets the p+ ring strip at the pSD edge, and the silicide joins them. No Metal1 reaches a rail from a device, so the tracks between the rails and the contact rows stay free. A drain's Metal1 strap (0.16 um) runs from the NMOS contact to the PMOS contact across the middle. Consecutive gates of one net in a half share a head bar, and the bar's first gate carries the contact. Where the NMOS and PMOS gates of a column are one net, a strap joins the two head contacts. A gate that is on one net in one half only (CK, CKB) gets a pad that reaches towards the middle. The transmission gate instead moves the NMOS and PMOS heads of its gate column 0.17 um to either side of the finger, so that EN and ENB each get a strap across the middle and can be reached from either side, at 0.34 um more width. A head contact moves 0.085 um off its gate, away from a neighbouring drain, so that its metal keeps M1.b from the drain strap without widening the contacted pitch. A finger narrower than 0.30 um keeps a full 0.30 um contact pad of Activ at its drain.
 
 | Neighbours | Centre to centre (um) | Rule |
 |---|---|---|
 | Tie and gate | 0.215 | Gat.d from the tie strip, Act.c beyond the last gate |
 | Gate and gate of a series stack | 0.31 | Gat.b; more where two head pads of different nets meet (0.48, Gat.b) |
-| Gate and drain | 0.255, or 0.285 for a finger under 0.30 um | Cnt.f, or Gat.d to the drain's pad; at least 0.34 from a head contact (M1.b) |
+| Gate and drain | 0.255, or 0.285 for a finger under 0.30 um | Cnt.f, or Gat.d to the drain's pad; at least 0.34 from a head contact (M1.b), 0.51 beside a split gate |
 | Drain and tie, drain and drain | 0.44, 0.51 | Act.b |
 | Ring tie and a device | 0.335 plus the device's half width | pSD.a and pSD.d |
 
@@ -96,7 +96,7 @@ A horizontal Metal1 wire passes a slice where no strap crosses its track, and a 
 | Slice | W (um) | Span (um) | Metal1 tracks | Middle runs | NMOS field runs | PMOS field runs | Passes |
 |---|---|---|---|---|---|---|---|
 | inverter | 0.74, 0.44, 0.30 | 0.70 | 1, 2, 9, 10, 11 | 2 | 0 | 0 | 7 |
-| transmission_gate | 0.30 | 0.98 | 1, 2, 9, 10, 11 | 2 | 2 | 3 | 12 |
+| transmission_gate | 0.30 | 1.32 | 1, 2, 9, 10, 11 | 2 | 2 | 3 | 12 |
 | clocked_inverter | 0.30 | 1.18 | 1, 2, 9, 10, 11 | 2 | 0 | 0 | 7 |
 | c_element | 0.44 | 1.18 | 1, 2, 9, 10, 11 | 2 | 0 | 0 | 7 |
 | mos_cap_delay | 0.30 | 2.04 | 1, 2, 9, 10, 11 | 2 | 0 | 0 | 7 |
