@@ -105,16 +105,19 @@ def pin_spans(drawing, nets):
     return spans
 
 
-# Slices and widths that the library uses
+# Slices and widths that the library uses, with the DNU latch's inner PMOS ties
 TABLE = [
-    ("inverter", "0.74u"),
-    ("inverter", "0.44u"),
-    ("inverter", "0.3u"),
-    ("transmission_gate", "0.3u"),
-    ("clocked_inverter", "0.3u"),
-    ("c_element", "0.44u"),
-    ("mos_cap_delay", "0.3u"),
-    ("ring_tie", None),
+    ("inverter", "0.74u", "outer"),
+    ("inverter", "0.44u", "outer"),
+    ("inverter", "0.3u", "outer"),
+    ("inverter", "0.44u", "inner"),
+    ("inverter", "0.3u", "inner"),
+    ("transmission_gate", "0.3u", "outer"),
+    ("clocked_inverter", "0.3u", "outer"),
+    ("c_element", "0.44u", "outer"),
+    ("c_element", "0.44u", "inner"),
+    ("mos_cap_delay", "0.3u", "outer"),
+    ("ring_tie", None, None),
 ]
 
 
@@ -126,21 +129,26 @@ def table():
     from clatchet.primitives.slice import layout, right_edge
 
     rows = []
-    for kind, width in TABLE:
-        item = RingTie() if kind == "ring_tie" else PRIMITIVES[kind](W=width)
+    for kind, width, tie in TABLE:
+        if kind == "ring_tie":
+            item = RingTie()
+        elif tie == "inner":
+            item = PRIMITIVES[kind](W=width, pmos_tie=tie)
+        else:
+            item = PRIMITIVES[kind](W=width)
         drawing = draw_slices([item], inner_contacts=[])
         names = passes(drawing)
         span = right_edge(layout(item.columns())[-1])
-        rows.append((kind, width or "-", round(span, 3), names))
+        rows.append((kind, width or "-", tie or "-", round(span, 3), names))
     return rows
 
 
 def main():
-    print(f"{'slice':18s} {'W':6s} {'span':>6s}  M1 tracks        middle  nfield  pfield  total")
-    for kind, width, span, names in table():
+    print(f"{'slice':18s} {'W':6s} {'PMOS tie':8s} {'span':>6s}  M1 tracks        middle  nfield  pfield  total")
+    for kind, width, tie, span, names in table():
         tracks = ",".join(name[3:] for name in names if name.startswith("m1."))
         counts = [sum(1 for name in names if name.startswith(prefix)) for prefix in ("middle", "nfield", "pfield")]
-        print(f"{kind:18s} {width:6s} {span:6.3f}  {tracks or 'none':16s} {counts[0]:6d}  {counts[1]:6d}  "
+        print(f"{kind:18s} {width:6s} {tie:8s} {span:6.3f}  {tracks or 'none':16s} {counts[0]:6d}  {counts[1]:6d}  "
               f"{counts[2]:6d}  {len(names):5d}")
     return 0
 

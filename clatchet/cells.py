@@ -77,7 +77,7 @@ def row_joins(slices):
     return joins
 
 
-def required_width(slices, packed=True):
+def required_width(slices):
     """Width in um that the slices need between the two ring closures, side by side."""
     if not slices:
         return 0.0

@@ -46,9 +46,9 @@ def test_fault_for_every_wide_cell(root):
 def test_packed_slices_overfill_one_site_less(name):
     slices = slices_of(name)
     sites = natural_sites(name)
-    packed = required_width(slices, packed=True)
+    packed = required_width(slices)
     assert packed > (sites - 1) * t.SITE_WIDTH, f"{name} packs into {sites - 1} sites"
-    assert required_width(slices, packed=False) <= sites * t.SITE_WIDTH
+    assert packed <= sites * t.SITE_WIDTH
 
 
 def bank_widths(name):

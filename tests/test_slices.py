@@ -4,7 +4,7 @@ import klayout.db as db
 import pytest
 from conftest import GATES_PER_UNIT, KINDS, LARGEST_NF, gate_counts
 
-from clatchet import template as t
+from clatchet import capacity, template as t
 from clatchet.cells import draw_slices
 from clatchet.drawing import dbu
 from clatchet.primitives import PRIMITIVES, CElement, Inverter, ParameterError
@@ -185,3 +185,30 @@ def test_two_finger_inverters_meet_at_ties():
     for field in (field_nmos, field_pmos):
         assert len(field) == 4
         assert round((field[2].left - field[1].right) * t.DBU, 3) == t.ACT_SPACE
+
+
+# Tie the PMOS sources to the inner ntap strip
+@pytest.mark.parametrize("kind", ["inverter", "c_element", "clocked_inverter"])
+def test_inner_pmos_tie_frees_the_pmos_field(kind):
+    outer = draw_slices([PRIMITIVES[kind](W="0.44u")], inner_contacts=[])
+    inner = draw_slices([PRIMITIVES[kind](W="0.44u", pmos_tie="inner")], inner_contacts=[])
+    assert not [name for name in capacity.passes(outer) if name.startswith("pfield")]
+    assert [name for name in capacity.passes(inner) if name.startswith("pfield")] == ["pfield.0", "pfield.1"]
+    top = t.HEIGHT - t.STRIP_WIDTH / 2
+    ties = [box for layer, box, _ in inner.shapes if layer == "Activ" and box[3] - box[1] > 0.4
+            and box[1] >= t.INNER_NTAP_BOTTOM - 1e-6 and box[3] < top]
+    assert ties, "no PMOS tie runs down to the inner ntap strip"
+
+
+@pytest.mark.parametrize("value", ["middle", "", "Inner"])
+def test_bad_pmos_tie(value):
+    with pytest.raises(ParameterError) as error:
+        Inverter(pmos_tie=value)
+    assert "pmos_tie" in str(error.value) and repr(value) in str(error.value)
+
+
+@pytest.mark.parametrize("nf, drive", [("2", "1"), ("1", "2")])
+def test_inner_pmos_tie_takes_one_unit(nf, drive):
+    Inverter(nf="1", drive="1", pmos_tie="inner")
+    with pytest.raises(ParameterError, match="pmos_tie"):
+        Inverter(nf=nf, drive=drive, pmos_tie="inner")

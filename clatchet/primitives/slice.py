@@ -22,6 +22,7 @@ HALF_TIE = t.TIE_WIDTH / 2
 HALF_DRAIN = t.STRIP_WIDTH / 2
 EXHAUSTIVE_GATES = 6
 SPLIT = t.HEAD_TO_STRAP / 2                                  # 0.17 each head of a split gate off its finger
+INNER_TIE_TO_HEAD = HALF_TIE + t.POLY_CONT_TO_ACT + t.CONT_SIZE / 2  # 0.30 a PMOS tie through the head zone to a head
 
 # Metal1 of the drains and heads
 NMOS_STRAP_BOTTOM = t.NMOS_CONTACT_TOP - t.CONT_SIZE - t.M1_ENDCAP    # 1.18
@@ -45,6 +46,7 @@ class Column:
     x: float = 0.0
     head: float = 0.0
     split: bool = False
+    inner: bool = False
 
 
 def tie():
@@ -84,11 +86,17 @@ class Slice:
     largest_units = None
     joins = {}
 
-    def __init__(self, W="0.74u", nf="1", drive="1"):
+    def __init__(self, W="0.74u", nf="1", drive="1", pmos_tie="outer"):
         self.width = parse_width("W", W)
         self.nf = parse_count("nf", nf)
         self.drive = parse_count("drive", drive)
         self.given = {"nf": nf, "drive": drive}
+        if pmos_tie not in ("outer", "inner"):
+            raise ParameterError(f"pmos_tie = {pmos_tie!r} is neither 'outer' nor 'inner'")
+        if pmos_tie == "inner" and self.nf * self.drive > 1:
+            raise ParameterError(f"pmos_tie = 'inner' with nf = {nf!r} and drive = {drive!r}: a PMOS tie to the "
+                                 f"inner strip would cut the head bars of several units")
+        self.pmos_tie = pmos_tie
         if self.largest_units is not None:
             parse_count("nf", nf, self.largest_units)
             if self.nf * self.drive > self.largest_units:
@@ -132,7 +140,8 @@ class Slice:
         for index in range(self.units):
             unit = self.unit()
             columns = merge(columns, unit if index % 2 == 0 else unit[::-1])
-        return [replace(column, owner=self) for column in columns]
+        inner = getattr(self, "pmos_tie", "outer") == "inner"
+        return [replace(column, owner=self, inner=inner and column.kind == "tie") for column in columns]
 
 
 def merge(columns, more):
@@ -202,6 +211,10 @@ def place(columns, offsets, left=0.0):
                     x = max(x, head_x(earlier, half) - own + PAD_PITCH,
                             earlier.x - own + PAD_TO_GATE,
                             head_x(earlier, half) + PAD_TO_GATE)
+            elif column.kind == "gate" and earlier.kind == "tie" and earlier.inner:
+                x = max(x, earlier.x - (head_x(column, "pmos") - column.x) + INNER_TIE_TO_HEAD)
+            elif column.kind == "tie" and column.inner and earlier.kind == "gate":
+                x = max(x, head_x(earlier, "pmos") + INNER_TIE_TO_HEAD)
             elif column.kind == "gate" and earlier.kind == "drain":
                 for half in ("nmos", "pmos"):
                     x = max(x, earlier.x - (head_x(column, half) - column.x) + t.HEAD_TO_STRAP)
@@ -296,7 +309,12 @@ def draw_row(drawing, columns, joins, left=0.0, pins=()):
             draw_closure(drawing, column.x)
         elif column.kind == "tie":
             drawing.box("Activ", column.x - HALF_TIE, 0, column.x + HALF_TIE, t.NMOS_TOP - t.KIT_MIN_WIDTH)
-            drawing.box("Activ", column.x - HALF_TIE, t.PMOS_BOTTOM + t.KIT_MIN_WIDTH, column.x + HALF_TIE, t.HEIGHT)
+            if column.inner:
+                # the PMOS source runs down through the head zone to the inner ntap strip
+                drawing.box("Activ", column.x - HALF_TIE, t.INNER_NTAP_BOTTOM, column.x + HALF_TIE,
+                            t.PMOS_BOTTOM + t.KIT_MIN_WIDTH)
+            else:
+                drawing.box("Activ", column.x - HALF_TIE, t.PMOS_BOTTOM + t.KIT_MIN_WIDTH, column.x + HALF_TIE, t.HEIGHT)
         else:
             draw_drain(drawing, column, placed, index)
             feature(column.nmos, column.x, "drain")

@@ -39,6 +39,7 @@ make test     # runs the tests, builds every view and signs off
 | `make lef` | `build/lef/`, the abstracts drawn from the generator's shapes |
 | `make verilog` | `build/verilog/`, the function models from `cells/CELL.v.in` |
 | `make extract` | `build/extracted/CELL.spice` through `signoff extract` |
+| `make fillcap` | capacitance and leakage of the decoupling fills, from their extracted netlists |
 | `make views` | copies the LEF and Verilog just built over the committed `lef/` and `verilog/` |
 | `make narrow CELL=... SITES=...` | one cell at another width, for the least-area proof |
 | `make lib`, `make block` | not built yet, see `signoff/pending` |
@@ -80,11 +81,11 @@ The primitives are drawn with `klayout.db` from the rule values in `clatchet/tem
 
 | Folder | Contents |
 |---|---|
-| `clatchet/` | template, primitives (a module each), ring, cells, LEF writer, PCell library, capacity measure, wiring check |
+| `clatchet/` | template, primitives (a module each), ring, cells, LEF writer, PCell library, capacity measure, wiring check, fill capacitance |
 | `klayout/` | the macro that registers the PCell library |
-| `cells/` | hand-written CDL netlists and Verilog function templates |
+| `cells/` | hand-written CDL netlists, Verilog function templates and the DNU latch's wiring plan |
 | `lef/`, `verilog/` | generated views, committed with their generator named |
 | `signoff/` | `clatchet.toml`, the locked limits and `pending` |
 | `tests/` | Python tests, `cases/` written by the project, `fixtures/` taken from elsewhere |
 | `doc/` | template, PDKMaster trial, design review table |
-| `scripts/` | the PDKMaster trial |
+| `scripts/` | the PDKMaster trial and the search that writes the DNU latch's wiring plan |
