@@ -29,8 +29,8 @@ NMOS_STRAP_BOTTOM = t.NMOS_CONTACT_TOP - t.CONT_SIZE - t.M1_ENDCAP    # 1.18
 PMOS_STRAP_TOP = t.PMOS_CONTACT_BOTTOM + t.CONT_SIZE + t.M1_ENDCAP    # 3.50
 NMOS_HEAD_BOTTOM = t.NMOS_HEAD_Y - t.CONT_SIZE / 2 - t.M1_ENDCAP      # 1.55
 PMOS_HEAD_TOP = t.PMOS_HEAD_Y + t.CONT_SIZE / 2 + t.M1_ENDCAP         # 3.13
-NMOS_PAD_TOP = t.track_y(5) + t.M1_WIDTH / 2 + 0.02                   # 2.20
-PMOS_PAD_BOTTOM = t.track_y(6) - t.M1_WIDTH / 2 - 0.01                # 2.43
+NMOS_PAD_TOP = t.track_y(5) + t.M1_WIDTH / 2                          # 2.18, a full wire on track 5
+PMOS_PAD_BOTTOM = t.track_y(6) - t.M1_WIDTH / 2                       # 2.44, a full wire on track 6
 
 # Lower GatPoly run of the middle gap, for joins inside a slice
 MIDDLE_RUN_BOTTOM = t.INNER_PTAP_TOP + t.GATE_TO_ACT                  # 2.12

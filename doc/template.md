@@ -93,16 +93,21 @@ Each half has room for one such join beyond its contact row, because a strap tha
 
 A horizontal Metal1 wire passes a slice where no strap crosses its track, and a GatPoly run passes where it keeps Gat.b from every poly and Gat.d from every Activ over the slice's width. `clatchet.capacity` measures both on the drawn slice. The table comes from `python -m clatchet.capacity` on the committed generator.
 
-| Slice | W (um) | Span (um) | Metal1 tracks | Middle runs | NMOS field runs | PMOS field runs | Passes |
-|---|---|---|---|---|---|---|---|
-| inverter | 0.74, 0.44, 0.30 | 0.70 | 1, 2, 9, 10, 11 | 2 | 0 | 0 | 7 |
-| transmission_gate | 0.30 | 1.32 | 1, 2, 9, 10, 11 | 2 | 2 | 3 | 12 |
-| clocked_inverter | 0.30 | 1.18 | 1, 2, 9, 10, 11 | 2 | 0 | 0 | 7 |
-| c_element | 0.44 | 1.18 | 1, 2, 9, 10, 11 | 2 | 0 | 0 | 7 |
-| mos_cap_delay | 0.30 | 2.04 | 1, 2, 9, 10, 11 | 2 | 0 | 0 | 7 |
-| ring tie | none | 0.15 | 1 to 11 | 2 | 0 | 0 | 13 |
+| Slice | W (um) | PMOS tie | Span (um) | Metal1 tracks | Middle runs | NMOS field runs | PMOS field runs | Passes |
+|---|---|---|---|---|---|---|---|---|
+| inverter | 0.74, 0.44, 0.30 | outer | 0.70 | 1, 2, 9, 10, 11 | 2 | 0 | 0 | 7 |
+| inverter | 0.44 | inner | 0.87 | 1, 2, 9, 10, 11 | 2 | 0 | 2 | 9 |
+| inverter | 0.30 | inner | 0.87 | 1, 2, 9, 10, 11 | 2 | 0 | 3 | 10 |
+| transmission_gate | 0.30 | none | 1.32 | 1, 2, 9, 10, 11 | 2 | 2 | 3 | 12 |
+| clocked_inverter | 0.30 | outer | 1.18 | 1, 2, 9, 10, 11 | 2 | 0 | 0 | 7 |
+| c_element | 0.44 | outer | 1.18 | 1, 2, 9, 10, 11 | 2 | 0 | 0 | 7 |
+| c_element | 0.44 | inner | 1.35 | 1, 2, 9, 10, 11 | 2 | 0 | 2 | 9 |
+| mos_cap_delay | 0.30 | outer | 2.04 | 1, 2, 9, 10, 11 | 2 | 0 | 0 | 7 |
+| ring tie | none | none | 0.15 | 1 to 11 | 2 | 0 | 0 | 13 |
 
 The ties cross both fields, so only the transmission gate, which has none, keeps its field runs. Tracks 3 to 8 carry the drain and gate straps. The five free tracks come from three changes to the first template: the sources tie to the outer strips with no strap, each half has one contact row next to the middle, and the inner strips moved 0.10 um apart for a second middle run.
+
+A slice of one unit can tie its PMOS sources to the inner ntap strip instead (`pmos_tie="inner"`, not offered by the PCells). The tie then runs down through the PMOS head zone, so each head moves 0.30 um clear of it and the slice grows by 0.17 um, but the PMOS field is free and its runs pass. They also reach a PMOS gate straight through GatPoly, by extending the gate's endcap up to the run. The PMOS source current then flows along the inner ntap strip to the nearest ring closure, through silicided Activ that the extraction does not give a resistance, so the option is kept for the DNU latch's small devices, where ring ties stand at most 5 um apart.
 
 ## Latch-up ties
 
