@@ -21,9 +21,13 @@ from clatchet.primitives.slice import layout
 RING_TIE = "ring_tie"
 KINDS = sorted(PRIMITIVES) + [RING_TIE]
 TRACK = re.compile(r"^(m1|middle|nfield|pfield)\.([0-9]+)$")
+FIELDS = {"nfield": "nmos", "pfield": "pmos"}
 ELEMENT_KEYS = {"name", "kind", "W", "pins"}
-NET_KEYS = {"track", "from", "to", "port"}
+NET_KEYS = {"track", "segments", "from", "to", "port"}
+SEGMENT_KEYS = {"track", "from", "to"}
 SIZE_KEYS = {"role", "kind", "W", "reason"}
+SIZE_OPTIONS = {"pmos_tie"}
+OUTER = "outer"
 DEFAULT_PLAN = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))),
                             "cells", "clatchet_dnulatn_x1.wiring.toml")
 
@@ -36,10 +40,6 @@ class WiringError(ValueError):
     pass
 
 
-class Unreachable(Exception):
-    pass
-
-
 @dataclass
 class Element:
     name: str
@@ -49,12 +49,20 @@ class Element:
 
 
 @dataclass
+class Segment:
+    track: str
+    first: str
+    last: str
+
+
+@dataclass
 class Net:
     name: str
     track: str = None
     first: str = None
     last: str = None
     port: bool = False
+    segments: list = None
 
 
 @dataclass
@@ -67,6 +75,15 @@ class Plan:
 
 
 @dataclass
+class Piece:
+    """One track of a net over a run of elements, by position in the order."""
+    net: str
+    track: str
+    low: int
+    high: int
+
+
+@dataclass
 class Load:
     element: str
     kind: str
@@ -75,10 +92,12 @@ class Load:
     blocked: list
     capacity: int
     conflicts: int = 0
+    shared: list = field(default_factory=list)
+    junctions: list = field(default_factory=list)
 
     @property
     def demand(self):
-        return len(self.passing) + len(self.touching) + len(self.blocked)
+        return len(self.passing) + len(self.touching) - len(self.shared) + len(self.blocked)
 
     @property
     def spare(self):
@@ -144,23 +163,44 @@ def parse(data, source="plan"):
     if not isinstance(sizes, list) or not all(isinstance(item, dict) for item in sizes):
         raise WiringError(f"{source}: [[size]] entries are not tables")
     for item in sizes:
+        role = item.get("role", "?")
         for key in sorted(SIZE_KEYS - set(item)):
-            problems.append(f"size {item.get('role', '?')} has no {key}")
-        for key in sorted(set(item) - SIZE_KEYS):
-            problems.append(f"size {item.get('role', '?')} has an unknown key {key!r}")
+            problems.append(f"size {role} has no {key}")
+        for key in sorted(set(item) - SIZE_KEYS - SIZE_OPTIONS):
+            problems.append(f"size {role} has an unknown key {key!r}")
+        if "pmos_tie" in item and not isinstance(item["pmos_tie"], str):
+            problems.append(f"size {role} has pmos_tie = {item['pmos_tie']!r}, which is not a name")
 
-    # read the nets with their tracks
+    # read the nets with their tracks or segments
     table = {}
     for name, item in nets.items():
         if not isinstance(item, dict):
             raise WiringError(f"{source}: net {name} is not a table")
         for key in sorted(set(item) - NET_KEYS):
             problems.append(f"net {name} has an unknown key {key!r}")
-        table[name] = Net(name, item.get("track"), item.get("from"), item.get("to"), bool(item.get("port", False)))
+        segments = item.get("segments")
+        if segments is not None:
+            if not isinstance(segments, list) or not segments or not all(isinstance(part, dict) for part in segments):
+                raise WiringError(f"{source}: net {name} has segments that are not a list of tables")
+            for number, part in enumerate(segments, start=1):
+                for key in sorted(set(part) - SEGMENT_KEYS):
+                    problems.append(f"segment {number} of net {name} has an unknown key {key!r}")
+            segments = [Segment(part.get("track"), part.get("from"), part.get("to")) for part in segments]
+        table[name] = Net(name, item.get("track"), item.get("from"), item.get("to"), bool(item.get("port", False)),
+                          segments)
     return Plan(data["cell"], order, table, sizes, problems)
 
 
 # Measured slices
+
+@dataclass
+class Finger:
+    """A gate finger over Activ in one half: its net, its x span and the y of its outer endcap edge."""
+    net: str
+    left: float
+    right: float
+    end: float
+
 
 @dataclass
 class Measured:
@@ -170,21 +210,63 @@ class Measured:
     pins: tuple
     spans: dict
     drawing: object
+    fingers: dict = field(default_factory=dict)
 
 
-def build_slice(kind, width):
+def build_slice(kind, width, pmos_tie=OUTER):
     if kind == RING_TIE:
         return RingTie()
-    return PRIMITIVES[kind](W=width, nf="1", drive="1")
+    return PRIMITIVES[kind](W=width, nf="1", drive="1", pmos_tie=pmos_tie)
 
 
 @lru_cache(maxsize=None)
-def measure(kind, width):
-    """Passes and pin straps of one slice drawn alone in its ring."""
-    item = build_slice(kind, width)
+def measure(kind, width, pmos_tie=OUTER):
+    """Passes, pin straps and gate fingers of one slice drawn alone in its ring."""
+    item = build_slice(kind, width, pmos_tie)
     drawing = draw_slices([item], inner_contacts=[])
     spans = pin_spans(drawing, item.pins) if item.pins else {}
-    return Measured(kind, item.width, tuple(passes(drawing)), tuple(item.pins), spans, drawing)
+    fingers = {half: gate_fingers(drawing, half) for half in ("nmos", "pmos")}
+    return Measured(kind, item.width, tuple(passes(drawing)), tuple(item.pins), spans, drawing, fingers)
+
+
+def region_of(left, bottom, right, top):
+    return db.Region(db.Box(dbu(left), dbu(bottom), dbu(right), dbu(top)))
+
+
+def half_window(drawing, half):
+    """The NMOS half below the inner ptap strip or the PMOS half above the inner ntap strip."""
+    if half == "nmos":
+        return region_of(-1.0, -t.HEIGHT, drawing.width + 1.0, t.INNER_PTAP_BOTTOM)
+    return region_of(-1.0, t.INNER_NTAP_TOP, drawing.width + 1.0, 2 * t.HEIGHT)
+
+
+def gate_fingers(drawing, half):
+    """Gate fingers of a half, found as GatPoly over Activ, each named by the Metal1 on its head contact.
+
+    The outer end is the edge of the finger's GatPoly furthest from the
+    middle, so the endcap past the band. A finger whose GatPoly carries no
+    contact with Metal1 of one net is left out.
+    """
+    window = half_window(drawing, half)
+    poly = drawing.region("GatPoly")
+    channels = (poly & drawing.region("Activ") & window).merged()
+    contacts = drawing.region("Cont")
+    fingers = []
+    for channel in channels.each():
+        box = channel.bbox()
+        polygon = poly.interacting(db.Region(channel))
+        nets = set()
+        for contact in (contacts & polygon).each():
+            for metal, net in drawing.metal():
+                if net and not (region_of(*metal) & db.Region(contact)).is_empty():
+                    nets.add(net)
+        if len(nets) != 1:
+            continue
+        column = (polygon & db.Region(db.Box(box.left, -dbu(2 * t.HEIGHT), box.right, dbu(3 * t.HEIGHT)))).bbox()
+        end = column.bottom if half == "nmos" else column.top
+        fingers.append(Finger(nets.pop(), round(box.left * t.DBU, 4), round(box.right * t.DBU, 4),
+                              round(end * t.DBU, 4)))
+    return tuple(sorted(fingers, key=lambda finger: finger.left))
 
 
 def track_height(track):
@@ -200,31 +282,24 @@ def track_height(track):
         bottom = t.NMOS_FIELD_BOTTOM + index * t.RUN_PITCH
     else:
         bottom = t.PMOS_FIELD_TOP - t.GATE_LENGTH - index * t.RUN_PITCH
-    return bottom, bottom + t.GATE_LENGTH
-
-
-def reach(kind, width, pin, track):
-    """Tracks that a net on the track blocks where it reaches the pin's strap.
-
-    A Metal1 net extends the strap vertically to its track and crosses every
-    track between. A middle-run net needs a strap across the whole middle gap,
-    and its contact pad blocks the other middle run. A field run never reaches
-    a pin: its strap would cross every Metal1 track of its half, and a
-    transmission gate, the only slice a field run passes, needs those tracks
-    for its EN or ENB pin.
-    """
-    blocked, reason = reach_or_reason(kind, width, pin, track)
-    if reason:
-        raise Unreachable(reason)
-    return blocked
+    return round(bottom, 4), round(bottom + t.GATE_LENGTH, 4)
 
 
 @lru_cache(maxsize=None)
-def reach_or_reason(kind, width, pin, track):
-    measured = measure(kind, width)
+def reach_or_reason(kind, width, pmos_tie, pin, track):
+    """Tracks blocked and the strap reached where a net on the track reaches the pin, or the reason it cannot.
+
+    A Metal1 net extends the strap vertically to its track and crosses every
+    track between. A middle-run net needs a strap across the whole middle gap,
+    and its contact pad blocks the other middle run. A field run reaches a
+    gate of its own half through a GatPoly stub from the finger's endcap,
+    and the stub crosses every run between. The result is (blocked, strap,
+    None) or (None, None, reason).
+    """
+    measured = measure(kind, width, pmos_tie)
     family = TRACK.match(track).group(1)
-    if family in ("nfield", "pfield"):
-        return None, "a field run only passes a slice and never reaches a pin"
+    if family in FIELDS:
+        return field_reach(measured, pin, track)
     best = None
     reasons = []
     for box in measured.spans[pin]:
@@ -252,11 +327,66 @@ def reach_or_reason(kind, width, pin, track):
                 y = t.track_y(int(name[3:]))
                 if lower < y < upper:
                     blocked.append(name)
-        if best is None or len(blocked) < len(best):
-            best = blocked
+        if best is None or len(blocked) < len(best[0]):
+            best = (blocked, box)
     if best is None:
-        return None, "; ".join(reasons)
-    return tuple(best), None
+        return None, None, "; ".join(reasons)
+    return tuple(best[0]), best[1], None
+
+
+def field_reach(measured, pin, track):
+    """Runs that a stub from one of the pin's gate fingers to a field run crosses, the stub, or the reason."""
+    family = TRACK.match(track).group(1)
+    half = FIELDS[family]
+    side = "NMOS" if half == "nmos" else "PMOS"
+    if track not in measured.passes:
+        return None, None, f"{track} does not pass the slice, whose {side} field is blocked"
+    fingers = [finger for finger in measured.fingers[half] if finger.net == pin]
+    if not fingers:
+        return None, None, f"a field run reaches only a gate of its own half, and pin {pin} has no {side} gate"
+    low, high = track_height(track)
+    best = None
+    reasons = []
+    for finger in fingers:
+        if half == "pmos":
+            if low < finger.end:
+                reasons.append(f"{track} lies across the {side} gate of pin {pin}")
+                continue
+            stub = (finger.left, finger.end, finger.right, high)
+        else:
+            if high > finger.end:
+                reasons.append(f"{track} lies across the {side} gate of pin {pin}")
+                continue
+            stub = (finger.left, low, finger.right, finger.end)
+        fault = stub_fault(measured.drawing, finger, stub)
+        if fault:
+            reasons.append(f"the stub from the {side} gate of pin {pin} to {track} {fault}")
+            continue
+        blocked = []
+        for name in measured.passes:
+            if TRACK.match(name).group(1) != family or name == track:
+                continue
+            bottom, top = track_height(name)
+            if bottom < stub[3] and top > stub[1]:
+                blocked.append(name)
+        if best is None or len(blocked) < len(best[0]):
+            best = (blocked, stub)
+    if best is None:
+        return None, None, "; ".join(reasons)
+    return tuple(best[0]), best[1], None
+
+
+def stub_fault(drawing, finger, stub):
+    """Why a GatPoly stub from a finger's endcap breaks Gat.b or Gat.d in the drawn slice, or None."""
+    stub_region = region_of(*stub)
+    poly = drawing.region("GatPoly")
+    own = poly.interacting(region_of(finger.left, finger.end - t.GRID, finger.right, finger.end + t.GRID))
+    others = poly - own
+    if not (stub_region.sized(dbu(t.GATE_SPACE) - 1) & others).is_empty():
+        return f"comes closer than Gat.b ({t.GATE_SPACE} um) to another gate's GatPoly"
+    if not (stub_region.sized(dbu(t.GATE_TO_ACT) - 1) & drawing.region("Activ")).is_empty():
+        return f"comes closer than Gat.d ({t.GATE_TO_ACT} um) to Activ"
+    return None
 
 
 def strap_conflict(drawing, pin, extension):
@@ -271,19 +401,49 @@ def strap_conflict(drawing, pin, extension):
     return None
 
 
+# Sizes
+
+def size_tie(plan, element):
+    """PMOS tie that the size entries of the element's kind and W give, and a fault when they disagree."""
+    ties = sorted({str(size.get("pmos_tie", OUTER)) for size in plan.sizes
+                   if size.get("kind") == element.kind and size.get("W") == element.width})
+    if len(ties) > 1:
+        return None, (f"element {element.name} ({element.kind}) has W = {element.width!r}, for which the size "
+                      f"entries give pmos_tie {' and '.join(ties)}")
+    return (ties[0] if ties else OUTER), None
+
+
+def measure_element(plan, element):
+    """Measured slice of an element, drawn as the plan's sizes give it, or the fault that stops it."""
+    if element.kind == RING_TIE:
+        return measure(RING_TIE, None, None), None
+    tie, fault = size_tie(plan, element)
+    if fault:
+        return None, fault
+    try:
+        return measure(element.kind, str(element.width), tie), None
+    except ParameterError as error:
+        return None, f"element {element.name} ({element.kind}): {error}"
+
+
 # Checks
 
 def check(plan, row=True):
     """Check a plan against the measured slices; every fault found is listed in the report.
 
-    A track holds one net over a whole element, and a strap that crosses a
-    track to reach its pin takes that track for the whole element. With row
-    False the ring ties are not measured, for a search that tries many
-    orders before the ties go in.
+    A net runs on one track, or on segments of several tracks that meet at
+    an element where both reach one pin. A track holds one segment over a
+    whole element, and a strap or stub that crosses a track to reach its pin
+    takes that track for the whole element, unless the track holds the same
+    net. Two segments that meet at an element, one ending there from the
+    left and one leaving to the right, may share a Metal1 track there when
+    share_fault allows it. With row False the ring closures are not checked
+    against their pitch, for a search that places the ties itself.
     """
     errors = list(plan.problems)
     positions = {}
     measured = {}
+    ties = {}
 
     # measure every element and match its pins
     for index, element in enumerate(plan.order):
@@ -297,17 +457,18 @@ def check(plan, row=True):
         if element.kind == RING_TIE:
             if element.width is not None or element.pins:
                 errors.append(f"ring tie {element.name} takes no W and no pins")
-            measured[element.name] = measure(RING_TIE, None)
+            measured[element.name] = measure(RING_TIE, None, None)
             continue
-        try:
-            measured[element.name] = measure(element.kind, str(element.width))
-        except ParameterError as error:
-            errors.append(f"element {element.name} ({element.kind}): {error}")
+        slice_, fault = measure_element(plan, element)
+        if fault:
+            errors.append(fault)
             continue
+        measured[element.name] = slice_
+        ties[element.name] = size_tie(plan, element)[0]
         if not any(size.get("kind") == element.kind and size.get("W") == element.width for size in plan.sizes):
             errors.append(f"element {element.name} ({element.kind}) has W = {element.width!r}, "
                           f"which no size entry of its kind gives")
-        pins = measured[element.name].pins
+        pins = slice_.pins
         for pin in pins:
             if pin not in element.pins:
                 errors.append(f"pin {pin} of element {element.name} ({element.kind}) has no net")
@@ -315,14 +476,14 @@ def check(plan, row=True):
             if pin not in pins:
                 errors.append(f"net {net} touches element {element.name} ({element.kind}), which has no pin {pin}")
 
-    # find the ends of every net
+    # find the ends of every net and lay out its segments
     touches = {}
     for element in plan.order:
         for pin, net in element.pins.items():
             touches.setdefault(net, []).append((positions.get(element.name), element, pin))
     for net in sorted(set(touches) - set(plan.nets)):
         errors.append(f"net {net} of element {touches[net][0][1].name} is not in the nets table")
-    spans = {}
+    pieces = {}
     for name, net in sorted(plan.nets.items()):
         for end in (net.first, net.last):
             if end is not None and end not in positions:
@@ -331,11 +492,14 @@ def check(plan, row=True):
         if not elements:
             errors.append(f"net {name} touches no element")
             continue
-        if net.track is None:
+        if net.track is None and not net.segments:
             if not net.port or len(elements) > 1:
                 errors.append(f"net {name} has no track")
             continue
-        if not isinstance(net.track, str) or not TRACK.match(net.track):
+        if net.track is not None and net.segments:
+            errors.append(f"net {name} gives both a track and segments")
+            continue
+        if net.track is not None and (not isinstance(net.track, str) or not TRACK.match(net.track)):
             errors.append(f"net {name} has an unknown track {net.track!r}")
             continue
         if len(elements) < 2:
@@ -348,55 +512,20 @@ def check(plan, row=True):
             errors.append(f"net {name} leaves at element {last}, not at {net.last} as the plan says")
         if net.first is None or net.last is None:
             errors.append(f"net {name} does not name its first and last element")
-        spans[name] = (elements[0], elements[-1])
+        if net.segments:
+            found, faults = segment_pieces(name, net.segments, positions, elements, plan.order)
+            errors += faults
+            pieces.update(found)
+        else:
+            pieces[name] = Piece(name, net.track, elements[0], elements[-1])
 
     # count the tracks over every element
     loads = []
     for index, element in enumerate(plan.order):
-        slice_ = measured.get(element.name)
-        present = sorted(name for name, (low, high) in spans.items() if low <= index <= high)
-        touching = sorted({net for net in element.pins.values() if net in present})
-        passing = [net for net in present if net not in touching]
-        if slice_ is None:
-            loads.append(Load(element.name, element.kind, passing, touching, [], None))
-            continue
-        holders = {}
-        conflicts = 0
-        for net in present:
-            track = plan.nets[net].track
-            holders.setdefault(track, []).append(net)
-            if track not in slice_.passes:
-                conflicts += 1
-                errors.append(f"net {net} on {track} over element {element.name} ({element.kind}), "
-                              f"which passes only {', '.join(slice_.passes)}")
-        for track, nets in sorted(holders.items()):
-            if len(nets) > 1:
-                conflicts += len(nets) - 1
-                errors.append(f"nets {' and '.join(nets)} are both on {track} over element {element.name}")
-
-        # reach every touched pin
-        blocked = {}
-        for pin, net in sorted(element.pins.items()):
-            if net not in touching or pin not in slice_.spans:
-                continue
-            track = plan.nets[net].track
-            try:
-                crossed = reach(element.kind, str(element.width), pin, track)
-            except Unreachable as reason:
-                conflicts += 1
-                errors.append(f"net {net} on {track} cannot reach pin {pin} of element {element.name}: {reason}")
-                continue
-            for name in crossed:
-                blocked.setdefault(name, []).append(net)
-        for name, nets in sorted(blocked.items()):
-            for holder in holders.get(name, []):
-                conflicts += 1
-                subject = f"net {nets[0]} blocks" if len(nets) == 1 else f"nets {' and '.join(nets)} block"
-                errors.append(f"{subject} {name} at element {element.name}, which holds net {holder}")
-        load_ = Load(element.name, element.kind, passing, touching, sorted(blocked), len(slice_.passes), conflicts)
-        if load_.spare < 0:
-            errors.append(f"element {element.name} ({element.kind}) needs {load_.demand} tracks and passes "
-                          f"{load_.capacity}, over by {-load_.spare}")
+        present = [label for label, piece in sorted(pieces.items()) if piece.low <= index <= piece.high]
+        load_, faults = element_load(element, measured.get(element.name), ties.get(element.name, OUTER),
+                                     {label: pieces[label] for label in present}, index)
+        errors += faults
         loads.append(load_)
 
     if row:
@@ -404,9 +533,237 @@ def check(plan, row=True):
     return Report(plan.cell, errors, loads)
 
 
+def element_load(element, slice_, tie, present, index):
+    """Load of one element at a place in the order, and the faults found there.
+
+    present holds the pieces over the element by label. The result depends
+    only on the element, its tie and each piece's net, track and whether it
+    ends or starts here, so a search may keep it for repeated layouts.
+    """
+    errors = []
+    spans = {label: (piece.low, piece.high) for label, piece in present.items()}
+    nets_here = set(element.pins.values())
+    labels_here = sorted(present)
+    touching = [label for label in labels_here if present[label].net in nets_here]
+    passing = [label for label in labels_here if label not in touching]
+    if slice_ is None:
+        return Load(element.name, element.kind, passing, touching, [], None), errors
+    conflicts = 0
+
+    # reach every touched pin, and join the two segments of a net that changes track here
+    straps = {}
+    crossings = {}
+    junctions = []
+    for net in sorted({present[label].net for label in touching}):
+        labels = sorted((label for label in touching if present[label].net == net), key=lambda label: spans[label])
+        pins = sorted(pin for pin, value in element.pins.items() if value == net and pin in slice_.spans)
+        reached, faults, junction = reach_pins(element, tie, net, labels, pins, present)
+        conflicts += len(faults)
+        errors += faults
+        if junction:
+            junctions.append((net, junction))
+        for label, pin, crossed, box in reached:
+            straps.setdefault(label, []).append((pin, box))
+            for name in crossed:
+                crossings.setdefault(name, []).append((label, pin, box))
+
+    # hold one segment on each track, or two that meet here
+    holders = {}
+    for label in labels_here:
+        track = present[label].track
+        holders.setdefault(track, []).append(label)
+        if track not in slice_.passes:
+            conflicts += 1
+            errors.append(f"net {label} on {track} over element {element.name} ({element.kind}), "
+                          f"which passes only {', '.join(slice_.passes)}")
+    shared = []
+    for track, labels in sorted(holders.items()):
+        if len(labels) < 2:
+            continue
+        pair = meeting(labels, spans, index)
+        if pair is None:
+            errors.append(f"nets {' and '.join(labels)} are both on {track} over element {element.name}")
+        else:
+            fault = share_fault(track, *pair, straps, crossings)
+            if fault is None:
+                shared.append((track, *pair))
+                continue
+            errors.append(f"nets {pair[0]} and {pair[1]} meet on {track} at element {element.name} "
+                          f"but cannot share it: {fault}")
+        conflicts += len(labels) - 1
+
+    # keep every crossed track free, except where the same net holds it
+    blocked = []
+    for name, items in sorted(crossings.items()):
+        crossers = list(dict.fromkeys(label for label, _, _ in items))
+        held = holders.get(name, [])
+        crossing_nets = {present[label].net for label in crossers}
+        if held and len(crossing_nets) == 1 and all(present[holder].net in crossing_nets for holder in held):
+            continue
+        blocked.append(name)
+        for holder in held:
+            others = [label for label in crossers if present[label].net != present[holder].net]
+            if not others:
+                continue
+            conflicts += 1
+            subject = f"net {others[0]} blocks" if len(others) == 1 else f"nets {' and '.join(others)} block"
+            errors.append(f"{subject} {name} at element {element.name}, which holds net {holder}")
+    load_ = Load(element.name, element.kind, passing, touching, blocked, len(slice_.passes), conflicts, shared,
+                 junctions)
+    if load_.spare < 0:
+        errors.append(f"element {element.name} ({element.kind}) needs {load_.demand} tracks and passes "
+                      f"{load_.capacity}, over by {-load_.spare}")
+    return load_, errors
+
+
+def segment_pieces(name, segments, positions, touched, order):
+    """Pieces of a net given as segments, and the faults that stop it; a faulty net gets no pieces."""
+    faults = []
+    tracks = []
+    ends = []
+    for number, part in enumerate(segments, start=1):
+        if not isinstance(part.track, str) or not TRACK.match(part.track):
+            faults.append(f"segment {number} of net {name} has an unknown track {part.track!r}")
+        elif tracks and part.track == tracks[-1]:
+            faults.append(f"segments {number - 1} and {number} of net {name} are both on {part.track}")
+        tracks.append(part.track)
+        span = []
+        for end in (part.first, part.last):
+            if end not in positions:
+                faults.append(f"segment {number} of net {name} names element {end}, which is not in the order")
+            elif positions[end] not in touched:
+                faults.append(f"segment {number} of net {name} ends at element {end}, which the net does not touch")
+            else:
+                span.append(positions[end])
+        if len(span) == 2 and span[0] >= span[1]:
+            faults.append(f"segment {number} of net {name} runs from {part.first} to {part.last}, "
+                          f"which is not to the right")
+        ends.append(span)
+    if faults:
+        return {}, faults
+
+    # chain the segments from the net's first element to its last
+    if ends[0][0] != touched[0]:
+        faults.append(f"segment 1 of net {name} starts at {segments[0].first}, not at the net's first element "
+                      f"{order[touched[0]].name}")
+    if ends[-1][1] != touched[-1]:
+        faults.append(f"segment {len(segments)} of net {name} ends at {segments[-1].last}, not at the net's last "
+                      f"element {order[touched[-1]].name}")
+    for number in range(1, len(segments)):
+        if ends[number - 1][1] != ends[number][0]:
+            faults.append(f"segments {number} and {number + 1} of net {name} do not meet at one element")
+    if faults:
+        return {}, faults
+    if len(segments) == 1:
+        return {name: Piece(name, segments[0].track, *ends[0])}, []
+    pieces = {}
+    for number, (part, span) in enumerate(zip(segments, ends), start=1):
+        label = f"{name}/{part.track}"
+        if label in pieces:
+            label = f"{label}/{number}"
+        pieces[label] = Piece(name, part.track, *span)
+    return pieces, []
+
+
+def reach_pins(element, tie, net, labels, pins, pieces):
+    """Reaches of a net's pins at an element from its one or two segments there.
+
+    With one segment every pin is reached from it. Where a net changes track,
+    one pin is reached from both segments, and every other pin from the one
+    that blocks fewer tracks. The result is ([(label, pin, blocked, box)],
+    faults, junction pin or None).
+    """
+    kind, width = element.kind, str(element.width)
+    found = {(label, pin): reach_or_reason(kind, width, tie, pin, pieces[label].track)
+             for label in labels for pin in pins}
+    reached, faults = [], []
+    if len(labels) == 1:
+        label = labels[0]
+        for pin in pins:
+            crossed, box, reason = found[(label, pin)]
+            if reason:
+                faults.append(f"net {net} on {pieces[label].track} cannot reach pin {pin} of element "
+                              f"{element.name}: {reason}")
+            else:
+                reached.append((label, pin, crossed, box))
+        return reached, faults, None
+
+    # the pin that both segments reach, with the fewest tracks crossed
+    left, right = labels
+    both = [pin for pin in pins if not found[(left, pin)][2] and not found[(right, pin)][2]]
+    if not both:
+        reasons = [f"{pieces[label].track}: {found[(label, pin)][2]}" for pin in pins for label in labels
+                   if found[(label, pin)][2]]
+        faults.append(f"net {net} cannot change from {pieces[left].track} to {pieces[right].track} at element "
+                      f"{element.name}, where no pin is reached from both ({'; '.join(reasons)})")
+        junction = None
+    else:
+        junction = min(both, key=lambda pin: (len(found[(left, pin)][0]) + len(found[(right, pin)][0]), pin))
+        for label in labels:
+            crossed, box, _ = found[(label, junction)]
+            reached.append((label, junction, crossed, box))
+    for pin in pins:
+        if pin == junction:
+            continue
+        choices = [(len(found[(label, pin)][0]), number, label) for number, label in enumerate(labels)
+                   if not found[(label, pin)][2]]
+        if not choices:
+            faults.append(f"net {net} cannot reach pin {pin} of element {element.name} from "
+                          f"{pieces[left].track} ({found[(left, pin)][2]}) or {pieces[right].track} "
+                          f"({found[(right, pin)][2]})")
+            continue
+        label = min(choices)[2]
+        crossed, box, _ = found[(label, pin)]
+        reached.append((label, pin, crossed, box))
+    return reached, faults, junction
+
+
+def meeting(nets, spans, index):
+    """The net that ends at the element from the left and the one that leaves it to the right, or None."""
+    if len(nets) != 2:
+        return None
+    ending = [net for net in nets if spans[net][0] < index == spans[net][1]]
+    leaving = [net for net in nets if spans[net][0] == index < spans[net][1]]
+    if len(ending) != 1 or len(leaving) != 1:
+        return None
+    return ending[0], leaving[0]
+
+
+def share_fault(track, left, right, straps, crossings):
+    """Why two nets that meet at an element cannot share a track there, or None when they can.
+
+    The net from the left runs to the right edge of its last strap and the net
+    to the right starts at the left edge of its first strap. The two wire ends
+    keep M1.b, and no other net's reach crosses the track between them.
+    """
+    if not track.startswith("m1."):
+        return "only a Metal1 track is shared"
+    for net in (left, right):
+        if net not in straps:
+            return f"net {net} reaches none of its pins there"
+    end, end_pin = max((box[2], pin) for pin, box in straps[left])
+    start, start_pin = min((box[0], pin) for pin, box in straps[right])
+    gap = dbu(start) - dbu(end)
+    if gap <= 0:
+        return (f"net {right}, which leaves to the right, starts at pin {start_pin}, not to the right of where "
+                f"net {left}, which arrives from the left, ends at pin {end_pin}")
+    if gap < dbu(t.M1_SPACE):
+        return (f"net {left} ends at pin {end_pin} {gap * t.DBU:.3f} um before net {right} starts at pin "
+                f"{start_pin}, less than M1.b ({t.M1_SPACE} um)")
+    for net, pin, box in crossings.get(track, []):
+        if net not in (left, right) and box[2] > end and box[0] < start:
+            return f"net {net} crosses {track} between them on its way to pin {pin}"
+    return None
+
+
 def row_slices(plan):
-    return [build_slice(element.kind, None if element.kind == RING_TIE else str(element.width))
-            for element in plan.order]
+    slices = []
+    for element in plan.order:
+        if element.kind == RING_TIE:
+            slices.append(build_slice(RING_TIE, None))
+        else:
+            slices.append(build_slice(element.kind, str(element.width), size_tie(plan, element)[0] or OUTER))
+    return slices
 
 
 def closure_positions(plan):
@@ -463,14 +820,17 @@ def estimate(plan):
 
 def describe(report, plan):
     lines = [f"Wiring of {report.cell}", "",
-             f"{'element':<20} {'kind':<18} {'capacity':>8} {'demand':>6} {'spare':>5}  passing / touching / blocked"]
+             f"{'element':<20} {'kind':<18} {'capacity':>8} {'demand':>6} {'spare':>5}  "
+             f"passing / touching / blocked / shared / track changes"]
     for load_ in report.loads:
         capacity = "-" if load_.capacity is None else str(load_.capacity)
         spare = "-" if load_.capacity is None else str(load_.spare)
         demand = "-" if load_.capacity is None else str(load_.demand)
+        shared = " ".join(f"{left}+{right}@{track}" for track, left, right in load_.shared)
+        changes = " ".join(f"{net}@{pin}" for net, pin in load_.junctions)
         lines.append(f"{load_.element:<20} {load_.kind:<18} {capacity:>8} {demand:>6} {spare:>5}  "
                      f"{' '.join(load_.passing) or '-'} / {' '.join(load_.touching) or '-'} / "
-                     f"{' '.join(load_.blocked) or '-'}")
+                     f"{' '.join(load_.blocked) or '-'} / {shared or '-'} / {changes or '-'}")
     busiest = report.busiest
     lines.append("")
     if busiest is not None:

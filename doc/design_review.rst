@@ -36,12 +36,18 @@ table names that part and its row in ``signoff/pending``.
        slice, and the slice order and net assignment of the DNU latch are
        checked against it before the template is frozen. If no order fits,
        the DNU latch becomes a double-height cell on the same site.
-     - The pass capacity of the inverter slice is written in the template
-       document and measured by ``tests/test_capacity.py``. The other slices
-       and the DNU latch are not built yet. The latch will carry the capacity
-       test of its slice order and its ``drc`` and ``lvs`` in ``signoff run``.
-       The rows in ``signoff/pending`` are ``plan:template:capacity`` and
-       ``plan:cell:clatchet_dnulatn_x1``.
+     - ``clatchet.capacity`` measures the passes of every drawn slice, and
+       the template document gives the table. The slices were redesigned:
+       sources tie to the outer ring strips through diffusion, each half has
+       one contact row next to the middle, the inner strips are 0.58 um apart
+       for two middle runs, the transmission gate's EN and ENB straps cross
+       the middle, and a latch slice may tie its PMOS sources to the inner
+       ntap strip to free the PMOS field. The wiring plan in
+       ``cells/clatchet_dnulatn_x1.wiring.toml`` is checked by
+       ``tests/test_wiring.py`` against the measured passes and pin reaches.
+       No plan found so far wires the latch with a spare, so the test is kept
+       as an expected failure and the row ``plan:template:capacity`` stays
+       in ``signoff/pending``.
    * - R3, latch-up rules on uncontacted inner ring strips
      - A ring contacted only on its outer strips breaks LU.d from about 7 um
        of width, and the DNU latch and the clock gate are wider than that.
@@ -214,13 +220,18 @@ cells and is not carried here yet.
        C-element or inverter slice, and the field holds two NMOS and three
        PMOS runs only at the narrowest widths.
      - medium
-     - @R16FIX@
-     - @R16TEST@
+     - The sources tie to the outer ring strips with no strap, which frees
+       tracks 1, 2, 9, 10 and 11, and the middle holds two runs, for seven
+       passes over a C-element. A latch slice may tie its PMOS sources to the
+       inner strip, which adds two or three PMOS field runs.
+     - ``python -m clatchet.capacity`` and ``tests/test_capacity.py`` measure
+       the passes; ``tests/test_wiring.py`` checks the latch's plan, which
+       still fails (``plan:template:capacity``).
    * - R17, a capacitor fill wired like the delay primitive shorts the rails
      - A gate strap shared by both capacitors at one column would join the
        NMOS gate on VDD and the PMOS gate on VSS.
      - low
-     - Each bank contacts its NMOS gate bar at the first finger and strips
+     - Each bank contacts its NMOS gate bar at the first finger and straps
        it to VDD, and its PMOS gate bar at the last finger with a strap to
        VSS, so the two straps never meet.
      - ``lvs`` and ``drc`` of both fills in ``signoff run``.

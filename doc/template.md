@@ -109,6 +109,16 @@ The ties cross both fields, so only the transmission gate, which has none, keeps
 
 A slice of one unit can tie its PMOS sources to the inner ntap strip instead (`pmos_tie="inner"`, not offered by the PCells). The tie then runs down through the PMOS head zone, so each head moves 0.30 um clear of it and the slice grows by 0.17 um, but the PMOS field is free and its runs pass. They also reach a PMOS gate straight through GatPoly, by extending the gate's endcap up to the run. The PMOS source current then flows along the inner ntap strip to the nearest ring closure, through silicided Activ that the extraction does not give a resistance, so the option is kept for the DNU latch's small devices, where ring ties stand at most 5 um apart.
 
+## DNU latch wiring study
+
+The DNU latch is not drawn yet. Its wiring plan, `cells/clatchet_dnulatn_x1.wiring.toml`, holds the order of its 22 elements and ring ties, the size and PMOS tie of each element, and the track of every net, and is written by `scripts/wiring_search.py`. `python -m clatchet.wiring` checks it against the passes and pin straps measured on each element's drawn slice. A net reaches a pin by extending the pin's strap to its track, which crosses every track between. A middle-run net reaches a strap that crosses the middle through a contact, which blocks the other middle run there. A field-run net reaches a gate of its own half through a GatPoly stub. Two nets that end at one element from opposite sides may share a Metal1 track there when M1.b holds between their wires, and a net may change track at one of its pins.
+
+The C-elements use W = 0.44 um and the inverters and transmission gates 0.30 um, with the output inverter at 0.44 um. The C-elements and inverters tie their PMOS sources to the inner strip.
+
+The plan does not pass. The committed plan, the best of a search over seeds 0 and 1 of 60,000 steps each, still has 16 faults. Its busiest element, the C-element that drives B2, needs 10 of its 9 passes, and the row needs 74 sites (35.52 um, 179.02 um2, 6.17 times the 29.03 um2 of the kit's sg13g2_dllrq_1). These figures come from `python -m clatchet.wiring` on the committed plan. Under the earlier model, with no field reach, no shared tracks and no track changes, an exhaustive count over the orders left at least three faults at the transmission gates and one element over its passes in every order.
+
+The template is therefore not frozen. The changes made here (ties with no strap, one contact row a half, two middle runs, split transmission-gate heads and inner PMOS ties) raised a C-element from no Metal1 pass to seven or nine passes, but not to a spare. The levers left are a longer search, NMOS sources tied to the inner strip as well (two NMOS field runs more over each C-element), and Metal2 for the latch's clock nets, which the template forbids in a cell. `signoff/pending` keeps the row `plan:template:capacity` until a plan passes.
+
 ## Latch-up ties
 
 Every tie Activ must lie within 6 um of a contact (LU.d and LU.d1), measured along the Activ. The closures join the inner strips to the contacted outer strips at both edges of every cell. A fill of 5 um or more carries ceil(width / 5 um) - 1 inner contacts, spread over its width at site centres, each in a 0.30 um pad of tie Activ strapped to its rail with 0.30 um of Metal1. `clatchet_fill_x16` (7.68 um) carries one pair at x = 4.08 um. The tap cell contacts both of its solid ties and straps them to the rails.
