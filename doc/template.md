@@ -115,7 +115,7 @@ The DNU latch is not drawn yet. Its wiring plan, `cells/clatchet_dnulatn_x1.wiri
 
 The C-elements use W = 0.44 um and the inverters and transmission gates 0.30 um, with the output inverter at 0.44 um. The C-elements and inverters tie their PMOS sources to the inner strip.
 
-The plan does not pass. The committed plan, the best of a search over seeds 0 and 1 of 60,000 steps each, still has 16 faults. Its busiest element, the C-element that drives B2, needs 10 of its 9 passes, and the row needs 74 sites (35.52 um, 179.02 um2, 6.17 times the 29.03 um2 of the kit's sg13g2_dllrq_1). These figures come from `python -m clatchet.wiring` on the committed plan. Under the earlier model, with no field reach, no shared tracks and no track changes, an exhaustive count over the orders left at least three faults at the transmission gates and one element over its passes in every order.
+The plan does not pass. The committed plan, the best of a search over seeds 0 to 11 of 1,500,000 steps each, still has 11 faults. Its busiest element, the C-element that drives C3, needs 10 of its 9 passes, and the row needs 73 sites (35.04 um, 176.60 um2, 6.08 times the 29.03 um2 of the kit's sg13g2_dllrq_1). These figures come from `python -m clatchet.wiring` on the committed plan. Under the earlier model, with no field reach, no shared tracks and no track changes, an exhaustive count over the orders left at least three faults at the transmission gates and one element over its passes in every order.
 
 The template is therefore not frozen. The changes made here (ties with no strap, one contact row a half, two middle runs, split transmission-gate heads and inner PMOS ties) raised a C-element from no Metal1 pass to seven or nine passes, but not to a spare. The levers left are a longer search, NMOS sources tied to the inner strip as well (two NMOS field runs more over each C-element), and Metal2 for the latch's clock nets, which the template forbids in a cell. `signoff/pending` keeps the row `plan:template:capacity` until a plan passes.
 
