@@ -263,8 +263,8 @@ def pieces_of(order, wiring):
     return result
 
 
-def build_plan(order, wiring, widths):
-    """Plan of an order with its ring ties placed, and the ring tie fault count (0 when the pitch holds)."""
+def tie_slots(order, wiring, widths):
+    """Pieces of every net, the ring tie slots of the order, and 1 when no slots keep the pitch."""
     pieces = pieces_of(order, wiring)
     cuts = [0] * (len(order) + 1)
     for parts in pieces.values():
@@ -273,9 +273,14 @@ def build_plan(order, wiring, widths):
                 for k in range(low + 1, high + 1):
                     cuts[k] += 1
     slots, _ = widths.ties(order, cuts)
-    tie_fault = 0
     if slots is None:
-        slots, tie_fault = [], 1
+        return pieces, [], 1
+    return pieces, slots, 0
+
+
+def build_plan(order, wiring, widths):
+    """Plan of an order with its ring ties placed, and the ring tie fault count (0 when the pitch holds)."""
+    pieces, slots, tie_fault = tie_slots(order, wiring, widths)
     full = []
     number = 0
     for k, element in enumerate(order):
@@ -336,17 +341,7 @@ def cost(order, wiring, widths, loads):
     The third item names the elements with a conflict or no spare, and every
     net over them, for the search to work on first.
     """
-    pieces = pieces_of(order, wiring)
-    cuts = [0] * (len(order) + 1)
-    for parts in pieces.values():
-        for track, low, high in parts:
-            if field(track):
-                for k in range(low + 1, high + 1):
-                    cuts[k] += 1
-    slots, _ = widths.ties(order, cuts)
-    conflicts = 0
-    if slots is None:
-        slots, conflicts = [], 1
+    pieces, slots, conflicts = tie_slots(order, wiring, widths)
 
     # number the elements of the row with its ring ties
     place = []
