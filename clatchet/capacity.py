@@ -105,20 +105,37 @@ def pin_spans(drawing, nets):
     return spans
 
 
-# Slices and widths that the library uses, with the DNU latch's inner PMOS ties
+# Slices and widths that the library uses, with the DNU latch's inner ties and the forms of ring tie
+INNER_PMOS = {"pmos_tie": "inner"}
+INNER_BOTH = {"pmos_tie": "inner", "nmos_tie": "inner"}
 TABLE = [
-    ("inverter", "0.74u", "outer"),
-    ("inverter", "0.44u", "outer"),
-    ("inverter", "0.3u", "outer"),
-    ("inverter", "0.44u", "inner"),
-    ("inverter", "0.3u", "inner"),
-    ("transmission_gate", "0.3u", "outer"),
-    ("clocked_inverter", "0.3u", "outer"),
-    ("c_element", "0.44u", "outer"),
-    ("c_element", "0.44u", "inner"),
-    ("mos_cap_delay", "0.3u", "outer"),
-    ("ring_tie", None, None),
+    ("inverter", "0.74u", {}),
+    ("inverter", "0.44u", {}),
+    ("inverter", "0.3u", {}),
+    ("inverter", "0.44u", INNER_PMOS),
+    ("inverter", "0.3u", INNER_PMOS),
+    ("inverter", "0.44u", INNER_BOTH),
+    ("inverter", "0.3u", INNER_BOTH),
+    ("transmission_gate", "0.3u", {}),
+    ("clocked_inverter", "0.3u", {}),
+    ("c_element", "0.44u", {}),
+    ("c_element", "0.44u", INNER_PMOS),
+    ("c_element", "0.44u", INNER_BOTH),
+    ("mos_cap_delay", "0.3u", {}),
+    ("ring_tie", None, {"strap": ()}),
+    ("ring_tie", None, {"strap": ("nmos",)}),
+    ("ring_tie", None, {"strap": ("pmos",)}),
+    ("ring_tie", None, {"strap": ("nmos", "pmos")}),
 ]
+
+
+def describe(kind, options):
+    """Short name of a row's ties: outer or inner source ties, or a ring tie's closures and straps."""
+    if kind == "ring_tie":
+        strap = options.get("strap", ())
+        return {(): "closures", ("nmos",): "NMOS strap", ("pmos",): "PMOS strap"}.get(strap, "straps")
+    halves = [half for half in ("pmos", "nmos") if options.get(f"{half}_tie") == "inner"]
+    return {0: "outer", 1: "PMOS inner"}.get(len(halves), "inner")
 
 
 def table():
@@ -129,26 +146,24 @@ def table():
     from clatchet.primitives.slice import layout, right_edge
 
     rows = []
-    for kind, width, tie in TABLE:
+    for kind, width, options in TABLE:
         if kind == "ring_tie":
-            item = RingTie()
-        elif tie == "inner":
-            item = PRIMITIVES[kind](W=width, pmos_tie=tie)
+            item = RingTie(**options)
         else:
-            item = PRIMITIVES[kind](W=width)
+            item = PRIMITIVES[kind](W=width, **options)
         drawing = draw_slices([item], inner_contacts=[])
         names = passes(drawing)
         span = right_edge(layout(item.columns())[-1])
-        rows.append((kind, width or "-", tie or "-", round(span, 3), names))
+        rows.append((kind, width or "-", describe(kind, options), round(span, 3), names))
     return rows
 
 
 def main():
-    print(f"{'slice':18s} {'W':6s} {'PMOS tie':8s} {'span':>6s}  M1 tracks        middle  nfield  pfield  total")
+    print(f"{'slice':18s} {'W':6s} {'ties':11s} {'span':>6s}  M1 tracks          middle  nfield  pfield  total")
     for kind, width, tie, span, names in table():
         tracks = ",".join(name[3:] for name in names if name.startswith("m1."))
         counts = [sum(1 for name in names if name.startswith(prefix)) for prefix in ("middle", "nfield", "pfield")]
-        print(f"{kind:18s} {width:6s} {tie:8s} {span:6.3f}  {tracks or 'none':16s} {counts[0]:6d}  {counts[1]:6d}  "
+        print(f"{kind:18s} {width:6s} {tie:11s} {span:6.3f}  {tracks or 'none':18s} {counts[0]:6d}  {counts[1]:6d}  "
               f"{counts[2]:6d}  {len(names):5d}")
     return 0
 

@@ -78,13 +78,18 @@ def draw_ring(drawing, width, solid=False, inner_contacts=None):
     drawing.box("prBoundary", 0, 0, width, height)
 
 
-def draw_inner_contact(drawing, x, solid=False):
+def draw_inner_contact(drawing, x, solid=False, halves=("nmos", "pmos")):
+    """Contacts on the inner strips at x, each strapped to its rail, in the halves named."""
+    if "nmos" in halves:
+        draw_substrate_contact(drawing, x, solid)
+    if "pmos" in halves:
+        draw_well_contact(drawing, x)
+
+
+def draw_substrate_contact(drawing, x, solid):
     pad = t.STRIP_WIDTH / 2
     contact = t.CONT_SIZE / 2
     rail = t.RAIL_WIDTH / 2
-    height = t.HEIGHT
-
-    # substrate tie
     bottom = t.INNER_PTAP_TOP - t.STRIP_WIDTH
     drawing.box("Activ", x - pad, bottom, x + pad, t.INNER_PTAP_TOP)
     if not solid:
@@ -94,7 +99,12 @@ def draw_inner_contact(drawing, x, solid=False):
     drawing.box("Cont", x - contact, middle - contact, x + contact, middle + contact)
     drawing.box("Metal1", x - pad, rail, x + pad, t.INNER_PTAP_TOP, net="VSS")
 
-    # well tie
+
+def draw_well_contact(drawing, x):
+    pad = t.STRIP_WIDTH / 2
+    contact = t.CONT_SIZE / 2
+    rail = t.RAIL_WIDTH / 2
+    height = t.HEIGHT
     top = t.INNER_NTAP_BOTTOM + t.STRIP_WIDTH
     drawing.box("Activ", x - pad, t.INNER_NTAP_BOTTOM, x + pad, top)
     middle = t.INNER_NTAP_BOTTOM + pad

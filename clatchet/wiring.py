@@ -22,12 +22,14 @@ RING_TIE = "ring_tie"
 KINDS = sorted(PRIMITIVES) + [RING_TIE]
 TRACK = re.compile(r"^(m1|middle|nfield|pfield)\.([0-9]+)$")
 FIELDS = {"nfield": "nmos", "pfield": "pmos"}
-ELEMENT_KEYS = {"name", "kind", "W", "pins"}
+ELEMENT_KEYS = {"name", "kind", "W", "pins", "strap"}
 NET_KEYS = {"track", "segments", "from", "to", "port"}
 SEGMENT_KEYS = {"track", "from", "to"}
 SIZE_KEYS = {"role", "kind", "W", "reason"}
-SIZE_OPTIONS = {"pmos_tie"}
+TIE_OPTIONS = ("pmos_tie", "nmos_tie")
+SIZE_OPTIONS = set(TIE_OPTIONS)
 OUTER = "outer"
+OUTERS = (OUTER, OUTER)    # (pmos_tie, nmos_tie)
 DEFAULT_PLAN = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))),
                             "cells", "clatchet_dnulatn_x1.wiring.toml")
 
@@ -46,6 +48,7 @@ class Element:
     kind: str
     width: str = None
     pins: dict = field(default_factory=dict)
+    strap: tuple = ()
 
 
 @dataclass
@@ -156,7 +159,10 @@ def parse(data, source="plan"):
         pins = item.get("pins", {})
         if not isinstance(pins, dict) or not all(isinstance(value, str) for value in pins.values()):
             raise WiringError(f"{source}: element {name} has pins that are not a table of net names")
-        order.append(Element(name, str(item.get("kind")), item.get("W"), dict(pins)))
+        strap = item.get("strap", [])
+        if not isinstance(strap, list) or not all(isinstance(value, str) for value in strap):
+            raise WiringError(f"{source}: element {name} has a strap that is not a list of half names")
+        order.append(Element(name, str(item.get("kind")), item.get("W"), dict(pins), tuple(strap)))
 
     # read the sizes, each with its reason
     sizes = data.get("size", [])
@@ -168,8 +174,9 @@ def parse(data, source="plan"):
             problems.append(f"size {role} has no {key}")
         for key in sorted(set(item) - SIZE_KEYS - SIZE_OPTIONS):
             problems.append(f"size {role} has an unknown key {key!r}")
-        if "pmos_tie" in item and not isinstance(item["pmos_tie"], str):
-            problems.append(f"size {role} has pmos_tie = {item['pmos_tie']!r}, which is not a name")
+        for option in TIE_OPTIONS:
+            if option in item and not isinstance(item[option], str):
+                problems.append(f"size {role} has {option} = {item[option]!r}, which is not a name")
 
     # read the nets with their tracks or segments
     table = {}
@@ -213,16 +220,18 @@ class Measured:
     fingers: dict = field(default_factory=dict)
 
 
-def build_slice(kind, width, pmos_tie=OUTER):
+def build_slice(kind, width, ties=None):
+    """One unit of a primitive at W, with its (pmos_tie, nmos_tie), or a ring tie with its strapped halves."""
     if kind == RING_TIE:
-        return RingTie()
-    return PRIMITIVES[kind](W=width, nf="1", drive="1", pmos_tie=pmos_tie)
+        return RingTie(ties or ())
+    pmos_tie, nmos_tie = ties or OUTERS
+    return PRIMITIVES[kind](W=width, nf="1", drive="1", pmos_tie=pmos_tie, nmos_tie=nmos_tie)
 
 
 @lru_cache(maxsize=None)
-def measure(kind, width, pmos_tie=OUTER):
+def measure(kind, width, ties=None):
     """Passes, pin straps and gate fingers of one slice drawn alone in its ring."""
-    item = build_slice(kind, width, pmos_tie)
+    item = build_slice(kind, width, ties)
     drawing = draw_slices([item], inner_contacts=[])
     spans = pin_spans(drawing, item.pins) if item.pins else {}
     fingers = {half: gate_fingers(drawing, half) for half in ("nmos", "pmos")}
@@ -286,7 +295,7 @@ def track_height(track):
 
 
 @lru_cache(maxsize=None)
-def reach_or_reason(kind, width, pmos_tie, pin, track):
+def reach_or_reason(kind, width, ties, pin, track):
     """Tracks blocked and the strap reached where a net on the track reaches the pin, or the reason it cannot.
 
     A Metal1 net extends the strap vertically to its track and crosses every
@@ -296,7 +305,7 @@ def reach_or_reason(kind, width, pmos_tie, pin, track):
     and the stub crosses every run between. The result is (blocked, strap,
     None) or (None, None, reason).
     """
-    measured = measure(kind, width, pmos_tie)
+    measured = measure(kind, width, ties)
     family = TRACK.match(track).group(1)
     if family in FIELDS:
         return field_reach(measured, pin, track)
@@ -404,19 +413,25 @@ def strap_conflict(drawing, pin, extension):
 # Sizes
 
 def size_tie(plan, element):
-    """PMOS tie that the size entries of the element's kind and W give, and a fault when they disagree."""
-    ties = sorted({str(size.get("pmos_tie", OUTER)) for size in plan.sizes
-                   if size.get("kind") == element.kind and size.get("W") == element.width})
-    if len(ties) > 1:
-        return None, (f"element {element.name} ({element.kind}) has W = {element.width!r}, for which the size "
-                      f"entries give pmos_tie {' and '.join(ties)}")
-    return (ties[0] if ties else OUTER), None
+    """(pmos_tie, nmos_tie) that the size entries of the element's kind and W give, and a fault when they disagree."""
+    chosen = []
+    for option in TIE_OPTIONS:
+        ties = sorted({str(size.get(option, OUTER)) for size in plan.sizes
+                       if size.get("kind") == element.kind and size.get("W") == element.width})
+        if len(ties) > 1:
+            return None, (f"element {element.name} ({element.kind}) has W = {element.width!r}, for which the size "
+                          f"entries give {option} {' and '.join(ties)}")
+        chosen.append(ties[0] if ties else OUTER)
+    return tuple(chosen), None
 
 
 def measure_element(plan, element):
     """Measured slice of an element, drawn as the plan's sizes give it, or the fault that stops it."""
     if element.kind == RING_TIE:
-        return measure(RING_TIE, None, None), None
+        try:
+            return measure(RING_TIE, None, element.strap), None
+        except ParameterError as error:
+            return None, f"ring tie {element.name}: {error}"
     tie, fault = size_tie(plan, element)
     if fault:
         return None, fault
@@ -457,8 +472,14 @@ def check(plan, row=True):
         if element.kind == RING_TIE:
             if element.width is not None or element.pins:
                 errors.append(f"ring tie {element.name} takes no W and no pins")
-            measured[element.name] = measure(RING_TIE, None, None)
+            slice_, fault = measure_element(plan, element)
+            if fault:
+                errors.append(fault)
+            else:
+                measured[element.name] = slice_
             continue
+        if element.strap:
+            errors.append(f"element {element.name} ({element.kind}) takes no strap; only a ring tie has one")
         slice_, fault = measure_element(plan, element)
         if fault:
             errors.append(fault)
@@ -523,7 +544,7 @@ def check(plan, row=True):
     loads = []
     for index, element in enumerate(plan.order):
         present = [label for label, piece in sorted(pieces.items()) if piece.low <= index <= piece.high]
-        load_, faults = element_load(element, measured.get(element.name), ties.get(element.name, OUTER),
+        load_, faults = element_load(element, measured.get(element.name), ties.get(element.name, OUTERS),
                                      {label: pieces[label] for label in present}, index)
         errors += faults
         loads.append(load_)
@@ -760,9 +781,9 @@ def row_slices(plan):
     slices = []
     for element in plan.order:
         if element.kind == RING_TIE:
-            slices.append(build_slice(RING_TIE, None))
+            slices.append(build_slice(RING_TIE, None, element.strap))
         else:
-            slices.append(build_slice(element.kind, str(element.width), size_tie(plan, element)[0] or OUTER))
+            slices.append(build_slice(element.kind, str(element.width), size_tie(plan, element)[0] or OUTERS))
     return slices
 
 

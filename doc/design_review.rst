@@ -41,13 +41,15 @@ table names that part and its row in ``signoff/pending``.
        sources tie to the outer ring strips through diffusion, each half has
        one contact row next to the middle, the inner strips are 0.58 um apart
        for two middle runs, the transmission gate's EN and ENB straps cross
-       the middle, and a latch slice may tie its PMOS sources to the inner
-       ntap strip to free the PMOS field. The wiring plan in
-       ``cells/clatchet_dnulatn_x1.wiring.toml`` is checked by
+       the middle, a latch slice may tie its sources to the inner strips in
+       either half or both to free the fields, and a ring tie may strap
+       either inner strip to its rail so that the field runs pass it. The
+       wiring plan in ``cells/clatchet_dnulatn_x1.wiring.toml`` is checked by
        ``tests/test_wiring.py`` against the measured passes and pin reaches.
-       No plan found so far wires the latch with a spare, so the test is kept
-       as an expected failure and the row ``plan:template:capacity`` stays
-       in ``signoff/pending``.
+       The best plan found gives every element a spare but keeps 7 faults
+       where nets that start at drains cannot reach their pins, so the test
+       is kept as an expected failure and the row
+       ``plan:template:capacity`` stays in ``signoff/pending``.
    * - R3, latch-up rules on uncontacted inner ring strips
      - A ring contacted only on its outer strips breaks LU.d from about 7 um
        of width, and the DNU latch and the clock gate are wider than that.
@@ -222,11 +224,13 @@ cells and is not carried here yet.
      - medium
      - The sources tie to the outer ring strips with no strap, which frees
        tracks 1, 2, 9, 10 and 11, and the middle holds two runs, for seven
-       passes over a C-element. A latch slice may tie its PMOS sources to the
-       inner strip, which adds two or three PMOS field runs.
-     - ``python -m clatchet.capacity`` and ``tests/test_capacity.py`` measure
-       the passes; ``tests/test_wiring.py`` checks the latch's plan, which
-       still fails (``plan:template:capacity``).
+       passes over a C-element. A latch slice may tie its sources to the
+       inner strips, which adds two NMOS and two or three PMOS field runs,
+       for 11 passes over a C-element and 12 over an inverter.
+     - ``python -m clatchet.capacity``, ``tests/test_capacity.py`` and
+       ``tests/test_slices.py`` measure the passes; ``tests/test_wiring.py``
+       checks the latch's plan, which still fails
+       (``plan:template:capacity``).
    * - R17, a capacitor fill wired like the delay primitive shorts the rails
      - A gate strap shared by both capacitors at one column would join the
        NMOS gate on VDD and the PMOS gate on VSS.

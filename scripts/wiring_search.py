@@ -13,45 +13,53 @@ sys.path.insert(0, ROOT)
 
 from clatchet import template as t
 from clatchet.cells import required_width
-from clatchet.wiring import (RING_TIE, TRACK, Element, Net, Piece, Plan, Segment, build_slice, check, element_load,
+from clatchet.wiring import (RING_TIE, load, TRACK, Element, Net, Piece, Plan, Segment, build_slice, check, element_load,
                              estimate, measure, reach_or_reason)
 
 CELL = "clatchet_dnulatn_x1"
 OUTPUT = os.path.join(ROOT, "cells", f"{CELL}.wiring.toml")
 PORTS = ("D", "CK", "Q")
 PAIRS = ((1, 2), (2, 3), (3, 1))
-INNER_TIE = ("The PMOS sources tie to the inner ntap strip, at 0.17 um more width, so the PMOS field passes runs "
-             "that reach the PMOS gates. The option takes one unit, and the ring ties of the row keep the strip's "
-             "source current within 5 um of a closure.")
+INNER_TIE = ("The PMOS sources tie to the inner ntap strip and the NMOS sources to the inner ptap strip, at "
+             "0.17 um more width than outer ties, so both fields pass runs that reach the gates of their half. "
+             "The option takes one unit, and the ring ties of the row keep the strips' source current within "
+             "5 um of a closure.")
+INNER = {"pmos_tie": "inner", "nmos_tie": "inner"}
 
 SIZES = [
-    ("C-elements", "c_element", "0.44u", "inner",
+    ("C-elements", "c_element", "0.44u", INNER,
      "Two devices in series in each half, so it is wider than the 0.3u inverters "
      "(its NMOS stack drives 0.73 of theirs). " + INNER_TIE),
-    ("internal inverters", "inverter", "0.3u", "inner",
+    ("internal inverters", "inverter", "0.3u", INNER,
      "Each drives one feedback switch, at the narrowest finger whose drain needs no dogbone pad. " + INNER_TIE),
-    ("clock inverters", "inverter", "0.3u", "inner",
+    ("clock inverters", "inverter", "0.3u", INNER,
      "Each drives the two switch gates of its own copy, at the same narrowest finger without a dogbone pad. "
      + INNER_TIE),
     ("transmission gates", "transmission_gate", "0.3u", None,
      "Each passes a node loaded by two C-element inputs, at the narrowest finger without a dogbone pad. "
      "It has no ties, so both of its fields pass runs as drawn."),
-    ("output inverter", "inverter", "0.44u", "inner",
+    ("output inverter", "inverter", "0.44u", INNER,
      "Drives the routed load on Q, so it is wider than the internal inverters, "
      "and its NMOS gate matches a C-element input. " + INNER_TIE),
 ]
 
 
 def size_ties():
-    """PMOS tie of each kind and W in SIZES."""
+    """(pmos_tie, nmos_tie) of each kind and W in SIZES."""
     ties = {}
-    for _, kind, width, tie, _ in SIZES:
-        if ties.setdefault((kind, width), tie or "outer") != (tie or "outer"):
-            raise SystemExit(f"the sizes give {kind} at {width} two PMOS ties")
+    for _, kind, width, options, _ in SIZES:
+        options = options or {}
+        tie = tuple(options.get(name, "outer") for name in ("pmos_tie", "nmos_tie"))
+        if ties.setdefault((kind, width), tie) != tie:
+            raise SystemExit(f"the sizes give {kind} at {width} two sets of ties")
     return ties
 
 
 TIES = size_ties()
+
+# Forms of ring tie: closures in both halves first, then a Metal1 strap in one half or both
+FORMS = ((), ("nmos",), ("pmos",), ("nmos", "pmos"))
+FORM_PASSES = {form: set(measure(RING_TIE, None, form).passes) for form in FORMS}
 
 
 def latch_elements():
@@ -263,19 +271,35 @@ def pieces_of(order, wiring):
     return result
 
 
-def tie_slots(order, wiring, widths):
-    """Pieces of every net, the ring tie slots of the order, and 1 when no slots keep the pitch."""
-    pieces = pieces_of(order, wiring)
-    cuts = [0] * (len(order) + 1)
+def tie_forms(pieces, count):
+    """Pieces that a ring tie in each slot would cut, and the form of tie that cuts the fewest there.
+
+    A piece from element low to element high passes every slot from low + 1
+    to high. Of the forms that cut equally few, the first in FORMS is taken.
+    """
+    over = [[] for _ in range(count + 1)]
     for parts in pieces.values():
         for track, low, high in parts:
-            if field(track):
-                for k in range(low + 1, high + 1):
-                    cuts[k] += 1
+            for k in range(low + 1, high + 1):
+                over[k].append(track)
+    cuts, forms = [], []
+    for tracks in over:
+        found = min((sum(1 for track in tracks if track not in FORM_PASSES[form]), number, form)
+                    for number, form in enumerate(FORMS))
+        cuts.append(found[0])
+        forms.append(found[2])
+    return cuts, forms
+
+
+def tie_slots(order, wiring, widths):
+    """Pieces of every net, the ring tie slots of the order with the form of each, and 1 when no slots keep
+    the pitch."""
+    pieces = pieces_of(order, wiring)
+    cuts, forms = tie_forms(pieces, len(order))
     slots, _ = widths.ties(order, cuts)
     if slots is None:
-        return pieces, [], 1
-    return pieces, slots, 0
+        return pieces, {}, 1
+    return pieces, {k: forms[k] for k in slots}, 0
 
 
 def build_plan(order, wiring, widths):
@@ -286,7 +310,7 @@ def build_plan(order, wiring, widths):
     for k, element in enumerate(order):
         if k in slots:
             number += 1
-            full.append(Element(f"ring_tie{number}", RING_TIE, None, {}))
+            full.append(Element(f"ring_tie{number}", RING_TIE, None, {}, slots[k]))
         full.append(element)
     names = [element.name for element in order]
     nets = {}
@@ -299,10 +323,9 @@ def build_plan(order, wiring, widths):
             nets[net] = Net(net, None, first, last, net in PORTS, segments)
     nets["Q"] = Net("Q", None, "output_inverter", "output_inverter", True)
     sizes = []
-    for role, kind, width, tie, reason in SIZES:
+    for role, kind, width, options, reason in SIZES:
         size = {"role": role, "kind": kind, "W": width}
-        if tie:
-            size["pmos_tie"] = tie
+        size.update(options or {})
         size["reason"] = reason
         sizes.append(size)
     return Plan(CELL, full, nets, sizes), tie_fault
@@ -313,13 +336,14 @@ class Loads:
 
     def __init__(self, elements):
         self.slices = {element.name: measured(element) for element in elements}
-        self.slices[RING_TIE] = measure(RING_TIE, None, None)
+        for form in FORMS:
+            self.slices[(RING_TIE, form)] = measure(RING_TIE, None, form)
         self.ties = {element.name: TIES[(element.kind, element.width)] for element in elements}
         self.kept = {}
 
     def of(self, element, index, present):
         """present holds (net, track, low, high) of the pieces over the element at index."""
-        key = (element.name if element.kind != RING_TIE else RING_TIE,
+        key = (element.name if element.kind != RING_TIE else (RING_TIE, element.strap),
                tuple(sorted((net, track, low < index, index < high) for net, track, low, high in present)))
         if key not in self.kept:
             if len(self.kept) > 500000:
@@ -329,7 +353,7 @@ class Loads:
                 label = f"{net}/{track}" if any(other[0] == net and other[1] != track for other in present) else net
                 pieces[label] = Piece(net, track, index - 1 if low < index else index,
                                       index + 1 if index < high else index)
-            slice_ = self.slices[RING_TIE if element.kind == RING_TIE else element.name]
+            slice_ = self.slices[(RING_TIE, element.strap) if element.kind == RING_TIE else element.name]
             load, _ = element_load(element, slice_, self.ties.get(element.name, "outer"), pieces, index)
             self.kept[key] = (load.conflicts, load.spare)
         return self.kept[key]
@@ -353,6 +377,8 @@ def cost(order, wiring, widths, loads):
     row = [None] * (len(order) + len(slots))
     for k, element in enumerate(order):
         row[place[k]] = element
+        if k in slots:
+            row[place[k] - 1] = RING_TIE_ELEMENTS[slots[k]]
     over = [[] for _ in row]
     for net, parts in pieces.items():
         for track, low, high in parts:
@@ -362,7 +388,7 @@ def cost(order, wiring, widths, loads):
     shortfall = 0
     hot = set()
     for index, element in enumerate(row):
-        element = element or RING_TIE_ELEMENT
+        element = element
         found, spare = loads.of(element, index, over[index])
         conflicts += found
         shortfall += max(0, 1 - spare)
@@ -372,7 +398,7 @@ def cost(order, wiring, widths, loads):
     return conflicts, shortfall, hot
 
 
-RING_TIE_ELEMENT = Element("ring_tie", RING_TIE, None, {})
+RING_TIE_ELEMENTS = {form: Element("ring_tie", RING_TIE, None, {}, form) for form in FORMS}
 
 
 # Order and tracks
@@ -415,11 +441,12 @@ class Fit:
         return sorted(found)
 
 
-def anneal(start, nets, choices, seed, steps, widths, loads, wiring=None, reorder=0.35, heat=30.0):
+def anneal(start, nets, choices, seed, steps, widths, loads, wiring=None, reorder=0.35, heat=30.0, fixed=0):
     """Seeded annealing over the order, the tracks and the track changes, from a start order and random tracks.
 
     reorder is the share of moves that change the order, and heat the
-    starting temperature, which falls a hundredfold over the steps.
+    starting temperature, which falls a hundredfold over the steps. The
+    first fixed elements of the start keep their places.
     """
     generator = random.Random(seed)
     order = list(start)
@@ -452,15 +479,22 @@ def anneal(start, nets, choices, seed, steps, widths, loads, wiring=None, reorde
             move = 0.35 * move / reorder
         else:
             move = 0.35 + 0.65 * (move - reorder) / (1 - reorder)
+        if move < 0.35 and len(order) - fixed < 2:
+            continue
         if move < 0.2:
             trial_order = list(order)
             first = some_place()
-            second = generator.choice([k for k in range(len(order)) if k != first])
+            while first < fixed:
+                first = generator.randrange(fixed, len(order))
+            second = generator.choice([k for k in range(fixed, len(order)) if k != first])
             trial_order[first], trial_order[second] = trial_order[second], trial_order[first]
         elif move < 0.35:
             trial_order = list(order)
-            item = trial_order.pop(some_place())
-            trial_order.insert(generator.randrange(len(trial_order) + 1), item)
+            first = some_place()
+            while first < fixed:
+                first = generator.randrange(fixed, len(order))
+            item = trial_order.pop(first)
+            trial_order.insert(generator.randrange(fixed, len(trial_order) + 1), item)
         elif move < 0.65:
             # move one segment of a net to another track
             net = some_net()
@@ -525,13 +559,43 @@ def anneal(start, nets, choices, seed, steps, widths, loads, wiring=None, reorde
 
 
 def anneal_seed(arguments):
-    nets, choices, seed, steps, reorder, heat = arguments
+    nets, choices, seed, steps, reorder, heat, begin, fixed = arguments
     elements = latch_elements()
     widths = Widths(elements)
     began = time.time()
-    start = start_order(elements, seed)
-    found = anneal(start, nets, choices, seed, steps, widths, Loads(elements), reorder=reorder, heat=heat)
+    if begin is None:
+        start, wiring = start_order(elements, seed), None
+    else:
+        start, wiring = begin
+    found = anneal(start, nets, choices, seed, steps, widths, Loads(elements), wiring=wiring, reorder=reorder,
+                   heat=heat, fixed=fixed)
     return seed, found, time.time() - began
+
+
+def named_order(names, elements):
+    """Elements in the order their names give, every element once."""
+    by_name = {element.name: element for element in elements}
+    if sorted(names) != sorted(by_name):
+        raise SystemExit(f"the order must name each of {', '.join(sorted(by_name))} once")
+    return [by_name[name] for name in names]
+
+
+def plan_start(path, elements):
+    """Order and tracks of an earlier plan, to anneal further from it."""
+    plan = load(path)
+    by_name = {element.name: element for element in elements}
+    order = [by_name[element.name] for element in plan.order if element.kind != RING_TIE]
+    if sorted(element.name for element in order) != sorted(by_name):
+        raise SystemExit(f"{path} does not hold the latch's elements")
+    wiring = {}
+    for name, net in plan.nets.items():
+        if name == "Q":
+            continue
+        if net.segments:
+            wiring[name] = (net.segments[0].track, {part.first: part.track for part in net.segments[1:]})
+        else:
+            wiring[name] = (net.track, {})
+    return order, wiring
 
 
 def crowding(order, capacities):
@@ -601,6 +665,8 @@ def write(path, plan, summary):
         if element.kind != RING_TIE:
             pins = ", ".join(f"{pin} = {quoted(net)}" for pin, net in element.pins.items())
             lines += [f"W = {quoted(element.width)}", f"pins = {{ {pins} }}"]
+        elif element.strap:
+            lines.append(f"strap = [{', '.join(quoted(half) for half in element.strap)}]")
         lines.append("")
     for name in sorted(plan.nets, key=net_key):
         net = plan.nets[name]
@@ -635,6 +701,11 @@ def main():
     parser.add_argument("--heat", type=float, default=30.0, help="starting temperature, a conflict counting 10")
     parser.add_argument("--jobs", type=int, default=1, help="seeds annealed at once, each in its own process")
     parser.add_argument("--out", default=OUTPUT)
+    parser.add_argument("--start", help="an earlier plan whose order and tracks every seed starts from")
+    parser.add_argument("--order", help="element names, comma-separated, of an order every seed starts from")
+    parser.add_argument("--note", help="how the plan given by --start was found, for the written plan's header")
+    parser.add_argument("--fixed", type=int, default=0, help="elements at the start of the order that keep "
+                                                             "their places")
     options = parser.parse_args()
     began = time.time()
 
@@ -648,7 +719,11 @@ def main():
 
     # anneal the order and tracks from several seeds
     seeds = list(range(options.first_seed, options.first_seed + options.seeds))
-    work = [(nets, choices, seed, options.steps, options.reorder, options.heat) for seed in seeds]
+    begin = plan_start(options.start, elements) if options.start else None
+    if options.order:
+        begin = (named_order(options.order.split(","), elements), None)
+    work = [(nets, choices, seed, options.steps, options.reorder, options.heat, begin, options.fixed)
+            for seed in seeds]
     if options.jobs > 1:
         with multiprocessing.Pool(options.jobs) as pool:
             results = pool.map(anneal_seed, work)
@@ -668,8 +743,17 @@ def main():
     busiest = report.busiest
     failing = [load for load in report.loads if load.capacity is not None and (load.conflicts or load.spare < 1)]
     changes = sum(1 for net in plan.nets.values() if net.segments for _ in net.segments[1:])
+    if options.start:
+        source = f"from {options.note}" if options.note else f"from the plan {os.path.relpath(options.start, ROOT)}"
+    elif options.order:
+        source = f"from the order {options.order} with random tracks"
+    else:
+        source = "from seeded orders"
+    if options.fixed:
+        source += f", the first {options.fixed} elements kept in place"
     summary = [f"Seeds {seeds[0]} to {seeds[-1]}, {options.steps} steps each, over the {len(elements)} elements and "
-               f"the tracks {', '.join(choices)}.",
+               f"the tracks {', '.join(choices)}, starting at heat {options.heat} with {options.reorder} of the "
+               f"moves reordering, {source}.",
                f"The best plan has {len(report.errors)} fault{'' if len(report.errors) == 1 else 's'} and changes "
                f"track {changes} time{'' if changes == 1 else 's'}.",
                f"Its busiest element is {busiest.element} with {busiest.demand} of {busiest.capacity} passes, "

@@ -5,9 +5,10 @@ import pytest
 from conftest import GATES_PER_UNIT, KINDS, LARGEST_NF, gate_counts
 
 from clatchet import capacity, template as t
-from clatchet.cells import draw_slices
+from clatchet.cells import draw_slices, required_width
 from clatchet.drawing import dbu
 from clatchet.primitives import PRIMITIVES, CElement, Inverter, ParameterError
+from clatchet.primitives.ring_tie import RingTie
 
 RAILS = ("VDD", "VSS")
 
@@ -212,3 +213,61 @@ def test_inner_pmos_tie_takes_one_unit(nf, drive):
     Inverter(nf="1", drive="1", pmos_tie="inner")
     with pytest.raises(ParameterError, match="pmos_tie"):
         Inverter(nf=nf, drive=drive, pmos_tie="inner")
+
+
+# Tie the NMOS sources to the inner ptap strip
+@pytest.mark.parametrize("kind", ["inverter", "c_element", "clocked_inverter"])
+def test_inner_nmos_tie_frees_the_nmos_field(kind):
+    outer = draw_slices([PRIMITIVES[kind](W="0.44u")], inner_contacts=[])
+    inner = draw_slices([PRIMITIVES[kind](W="0.44u", nmos_tie="inner")], inner_contacts=[])
+    assert not [name for name in capacity.passes(outer) if name.startswith("nfield")]
+    assert [name for name in capacity.passes(inner) if name.startswith("nfield")] == ["nfield.0", "nfield.1"]
+    ties = [box for layer, box, _ in inner.shapes if layer == "Activ" and box[1] > t.STRIP_WIDTH / 2
+            and abs(box[3] - t.INNER_PTAP_TOP) < 1e-6 and box[3] - box[1] > t.INNER_STRIP_WIDTH + 1e-6]
+    assert ties, "no NMOS tie runs up to the inner ptap strip"
+
+
+def test_inner_ties_of_both_halves_cost_no_more_than_one():
+    pmos = required_width([Inverter(W="0.3u", pmos_tie="inner")])
+    both = required_width([Inverter(W="0.3u", pmos_tie="inner", nmos_tie="inner")])
+    assert both == pytest.approx(pmos)
+
+
+@pytest.mark.parametrize("value", ["middle", "", "Inner"])
+def test_bad_nmos_tie(value):
+    with pytest.raises(ParameterError) as error:
+        Inverter(nmos_tie=value)
+    assert "nmos_tie" in str(error.value) and repr(value) in str(error.value)
+
+
+@pytest.mark.parametrize("nf, drive", [("2", "1"), ("1", "2")])
+def test_inner_nmos_tie_takes_one_unit(nf, drive):
+    Inverter(nf="1", drive="1", nmos_tie="inner")
+    with pytest.raises(ParameterError, match="nmos_tie"):
+        Inverter(nf=nf, drive=drive, nmos_tie="inner")
+
+
+# Forms of ring tie
+@pytest.mark.parametrize("strap, blocked", [((), {"nfield", "pfield"}), (("nmos",), {"pfield"}),
+                                            (("pmos",), {"nfield"}), (("nmos", "pmos"), set())])
+def test_ring_tie_forms(strap, blocked):
+    drawing = draw_slices([RingTie(strap)], inner_contacts=[])
+    names = capacity.passes(drawing)
+    families = {name.split(".")[0] for name in names}
+    assert {"nfield", "pfield"} - families == blocked
+    tracks = {int(name[3:]) for name in names if name.startswith("m1.")}
+    assert ("nmos" in strap) == (not tracks & {1, 2}) and ("pmos" in strap) == (not tracks & {9, 10, 11})
+    assert {"middle.0", "middle.1"} <= set(names)
+
+
+def test_ring_tie_forms_take_one_width():
+    widths = {required_width([Inverter(W="0.3u"), RingTie(strap), Inverter(W="0.3u")])
+              for strap in ((), ("nmos",), ("pmos",), ("nmos", "pmos"))}
+    assert len(widths) == 1
+
+
+@pytest.mark.parametrize("strap, message", [(("middle",), "strap = 'middle' is neither"),
+                                            (("nmos", "nmos"), "names a half twice")])
+def test_bad_ring_tie_strap(strap, message):
+    with pytest.raises(ParameterError, match=message):
+        RingTie(strap)

@@ -58,15 +58,31 @@ def test_ring_tie_passes_every_track_and_run():
     assert list(measure("ring_tie", None).passes) == EVERY_TRACK
 
 
+@pytest.mark.parametrize("strap, kept", [(("nmos",), ["m1.9", "m1.10", "m1.11"]), (("pmos",), ["m1.1", "m1.2"]),
+                                         (("nmos", "pmos"), [])])
+def test_strapped_ring_tie_trades_tracks_for_field_runs(strap, kept):
+    passes = measure("ring_tie", None, strap).passes
+    assert [name for name in SLICE_PASSES if name in passes] == kept + ["middle.0", "middle.1"]
+    assert all(any(name.startswith(f"{half[0]}field.") for name in passes) for half in strap)
+
+
 @pytest.mark.parametrize("kind, width, runs", [("c_element", "0.44u", 2), ("inverter", "0.3u", 3),
                                                ("inverter", "0.44u", 2)])
 def test_inner_pmos_tie_passes_pmos_field_runs(kind, width, runs):
-    passes = measure(kind, width, "inner").passes
+    passes = measure(kind, width, ("inner", "outer")).passes
     assert list(passes) == SLICE_PASSES + [f"pfield.{index}" for index in range(runs)]
 
 
+@pytest.mark.parametrize("kind, width, runs", [("c_element", "0.44u", 2), ("inverter", "0.3u", 3),
+                                               ("inverter", "0.44u", 2)])
+def test_inner_ties_pass_runs_in_both_fields(kind, width, runs):
+    passes = measure(kind, width, ("inner", "inner")).passes
+    assert list(passes) == (SLICE_PASSES + ["nfield.0", "nfield.1"]
+                            + [f"pfield.{index}" for index in range(runs)])
+
+
 def test_gate_fingers_of_a_c_element():
-    fingers = measure("c_element", "0.44u", "inner").fingers
+    fingers = measure("c_element", "0.44u", ("inner", "inner")).fingers
     for half in ("nmos", "pmos"):
         assert [finger.net for finger in fingers[half]] == ["A", "B"]
         assert all(finger.right - finger.left == pytest.approx(t.GATE_LENGTH) for finger in fingers[half])
@@ -85,7 +101,7 @@ def test_gate_fingers_of_a_transmission_gate_split_by_half():
 # The latch's plan
 
 @pytest.mark.xfail(strict=True, reason="listed miss plan:template:capacity: no plan found wires the latch "
-                                       "with a spare over its busiest element")
+                                       "without faults, though every element of the best has a spare")
 def test_committed_plan_passes_with_a_spare():
     report = verify(DEFAULT_PLAN)
     busiest = report.busiest
@@ -111,12 +127,15 @@ def latch_netlist():
     return sorted(repr((kind, width, sorted(pins.items()))) for kind, width, pins in expected)
 
 
-def test_committed_plan_ties_pmos_inside_except_at_the_gates():
+def test_committed_plan_ties_sources_inside_except_at_the_gates():
     plan = load(DEFAULT_PLAN)
-    ties = {(size["kind"], size["W"]): size.get("pmos_tie", "outer") for size in plan.sizes}
-    assert ties == {("c_element", "0.44u"): "inner", ("inverter", "0.3u"): "inner", ("inverter", "0.44u"): "inner",
-                    ("transmission_gate", "0.3u"): "outer"}
-    assert all("inner ntap strip" in size["reason"] for size in plan.sizes if size.get("pmos_tie") == "inner")
+    ties = {(size["kind"], size["W"]): (size.get("pmos_tie", "outer"), size.get("nmos_tie", "outer"))
+            for size in plan.sizes}
+    inner = ("inner", "inner")
+    assert ties == {("c_element", "0.44u"): inner, ("inverter", "0.3u"): inner, ("inverter", "0.44u"): inner,
+                    ("transmission_gate", "0.3u"): ("outer", "outer")}
+    assert all("inner ntap strip" in size["reason"] and "inner ptap strip" in size["reason"]
+               for size in plan.sizes if size.get("pmos_tie") == "inner")
 
 
 def test_committed_plan_holds_the_latch():
@@ -393,6 +412,44 @@ def test_field_run_over_a_ring_tie_fails(root):
     errors = errors_of(data)
     assert any(error.startswith("net g on pfield.1 over element tie (ring_tie), which passes only m1.1")
                for error in errors)
+
+
+def test_field_run_over_a_strapped_ring_tie_passes(root):
+    data = case_data(root, "field")
+    data["element"].insert(1, {"name": "tie", "kind": "ring_tie", "strap": ["pmos"]})
+    assert not [error for error in errors_of(data) if "ring_tie" in error]
+
+
+def test_metal_track_over_a_strapped_ring_tie_fails(root):
+    data = case_data(root, "field")
+    data["element"].insert(1, {"name": "tie", "kind": "ring_tie", "strap": ["nmos", "pmos"]})
+    errors = errors_of(data)
+    assert any(error.startswith("net y on m1.2 over element tie (ring_tie), which passes only middle.0")
+               for error in errors)
+    assert not [error for error in errors if error.startswith("net g on")]
+
+
+@pytest.mark.parametrize("strap, message", [
+    (["sideways"], "ring tie tie: strap = 'sideways' is neither 'nmos' nor 'pmos'"),
+    (["pmos", "pmos"], "ring tie tie: strap = ['pmos', 'pmos'] names a half twice")])
+def test_bad_ring_tie_strap_fails(root, strap, message):
+    data = case_data(root, "field")
+    data["element"].insert(1, {"name": "tie", "kind": "ring_tie", "strap": strap})
+    assert message in errors_of(data)
+
+
+def test_strap_that_is_not_a_list_fails(root):
+    data = case_data(root, "field")
+    data["element"].insert(1, {"name": "tie", "kind": "ring_tie", "strap": "pmos"})
+    with pytest.raises(WiringError, match="element tie has a strap that is not a list of half names"):
+        parse(data)
+
+
+def test_strap_on_a_slice_fails(root):
+    data = case_data(root, "field")
+    data["element"][0]["strap"] = ["pmos"]
+    name = data["element"][0]["name"]
+    assert any(error.startswith(f"element {name} (") and "takes no strap" in error for error in errors_of(data))
 
 
 def synthetic_gate(*boxes):

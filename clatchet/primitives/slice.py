@@ -22,7 +22,8 @@ HALF_TIE = t.TIE_WIDTH / 2
 HALF_DRAIN = t.STRIP_WIDTH / 2
 EXHAUSTIVE_GATES = 6
 SPLIT = t.HEAD_TO_STRAP / 2                                  # 0.17 each head of a split gate off its finger
-INNER_TIE_TO_HEAD = HALF_TIE + t.POLY_CONT_TO_ACT + t.CONT_SIZE / 2  # 0.30 a PMOS tie through the head zone to a head
+INNER_TIE_TO_HEAD = HALF_TIE + t.POLY_CONT_TO_ACT + t.CONT_SIZE / 2  # 0.30 a source tie through the head zone to a head
+TIES = ("outer", "inner")
 
 # Metal1 of the drains and heads
 NMOS_STRAP_BOTTOM = t.NMOS_CONTACT_TOP - t.CONT_SIZE - t.M1_ENDCAP    # 1.18
@@ -46,7 +47,8 @@ class Column:
     x: float = 0.0
     head: float = 0.0
     split: bool = False
-    inner: bool = False
+    inner: tuple = ()
+    strap: tuple = ()
 
 
 def tie():
@@ -86,17 +88,19 @@ class Slice:
     largest_units = None
     joins = {}
 
-    def __init__(self, W="0.74u", nf="1", drive="1", pmos_tie="outer"):
+    def __init__(self, W="0.74u", nf="1", drive="1", pmos_tie="outer", nmos_tie="outer"):
         self.width = parse_width("W", W)
         self.nf = parse_count("nf", nf)
         self.drive = parse_count("drive", drive)
         self.given = {"nf": nf, "drive": drive}
-        if pmos_tie not in ("outer", "inner"):
-            raise ParameterError(f"pmos_tie = {pmos_tie!r} is neither 'outer' nor 'inner'")
-        if pmos_tie == "inner" and self.nf * self.drive > 1:
-            raise ParameterError(f"pmos_tie = 'inner' with nf = {nf!r} and drive = {drive!r}: a PMOS tie to the "
-                                 f"inner strip would cut the head bars of several units")
+        for name, value, half in (("pmos_tie", pmos_tie, "PMOS"), ("nmos_tie", nmos_tie, "NMOS")):
+            if value not in TIES:
+                raise ParameterError(f"{name} = {value!r} is neither 'outer' nor 'inner'")
+            if value == "inner" and self.nf * self.drive > 1:
+                raise ParameterError(f"{name} = 'inner' with nf = {nf!r} and drive = {drive!r}: a {half} tie to "
+                                     f"the inner strip would cut the head bars of several units")
         self.pmos_tie = pmos_tie
+        self.nmos_tie = nmos_tie
         if self.largest_units is not None:
             parse_count("nf", nf, self.largest_units)
             if self.nf * self.drive > self.largest_units:
@@ -140,8 +144,8 @@ class Slice:
         for index in range(self.units):
             unit = self.unit()
             columns = merge(columns, unit if index % 2 == 0 else unit[::-1])
-        inner = getattr(self, "pmos_tie", "outer") == "inner"
-        return [replace(column, owner=self, inner=inner and column.kind == "tie") for column in columns]
+        inner = tuple(half for half in ("nmos", "pmos") if getattr(self, f"{half}_tie", "outer") == "inner")
+        return [replace(column, owner=self, inner=inner if column.kind == "tie" else ()) for column in columns]
 
 
 def merge(columns, more):
@@ -159,14 +163,15 @@ def narrow(column):
 
 def half_extent(column):
     # a gate's band reaches across the gate to the next gate of a series stack
-    return {"tie": HALF_TIE, "drain": HALF_DRAIN, "gate": HALF_DRAIN, "closure": t.CLOSURE_WIDTH / 2}[column.kind]
+    # a ring tie takes the width of a strap's contact pad in either form
+    return {"tie": HALF_TIE, "drain": HALF_DRAIN, "gate": HALF_DRAIN, "closure": t.STRIP_WIDTH / 2}[column.kind]
 
 
 def adjacent_gap(left, right):
     kinds = (left.kind, right.kind)
     if "closure" in kinds:
         other = right if left.kind == "closure" else left
-        return t.INNER_CLOSURE_CLEARANCE + half_extent(other)
+        return t.RING_TIE_CLEARANCE + half_extent(other)
     if kinds in (("tie", "gate"), ("gate", "tie")):
         return t.TIE_OFFSET
     if kinds == ("gate", "gate"):
@@ -212,9 +217,11 @@ def place(columns, offsets, left=0.0):
                             earlier.x - own + PAD_TO_GATE,
                             head_x(earlier, half) + PAD_TO_GATE)
             elif column.kind == "gate" and earlier.kind == "tie" and earlier.inner:
-                x = max(x, earlier.x - (head_x(column, "pmos") - column.x) + INNER_TIE_TO_HEAD)
+                for half in earlier.inner:
+                    x = max(x, earlier.x - (head_x(column, half) - column.x) + INNER_TIE_TO_HEAD)
             elif column.kind == "tie" and column.inner and earlier.kind == "gate":
-                x = max(x, head_x(earlier, "pmos") + INNER_TIE_TO_HEAD)
+                for half in column.inner:
+                    x = max(x, head_x(earlier, half) + INNER_TIE_TO_HEAD)
             elif column.kind == "gate" and earlier.kind == "drain":
                 for half in ("nmos", "pmos"):
                     x = max(x, earlier.x - (head_x(column, half) - column.x) + t.HEAD_TO_STRAP)
@@ -306,10 +313,15 @@ def draw_row(drawing, columns, joins, left=0.0, pins=()):
             drawing.box("pSD", low - t.PSD_PACT_NWELL, t.PMOS_BOTTOM - t.PSD_PGATE,
                         high + t.PSD_PACT_NWELL, psd_top)
         elif column.kind == "closure":
-            draw_closure(drawing, column.x)
+            draw_closure(drawing, column.x, column.strap)
         elif column.kind == "tie":
-            drawing.box("Activ", column.x - HALF_TIE, 0, column.x + HALF_TIE, t.NMOS_TOP - t.KIT_MIN_WIDTH)
-            if column.inner:
+            if "nmos" in column.inner:
+                # the NMOS source runs up through the head zone to the inner ptap strip
+                drawing.box("Activ", column.x - HALF_TIE, t.NMOS_TOP - t.KIT_MIN_WIDTH, column.x + HALF_TIE,
+                            t.INNER_PTAP_TOP)
+            else:
+                drawing.box("Activ", column.x - HALF_TIE, 0, column.x + HALF_TIE, t.NMOS_TOP - t.KIT_MIN_WIDTH)
+            if "pmos" in column.inner:
                 # the PMOS source runs down through the head zone to the inner ntap strip
                 drawing.box("Activ", column.x - HALF_TIE, t.INNER_NTAP_BOTTOM, column.x + HALF_TIE,
                             t.PMOS_BOTTOM + t.KIT_MIN_WIDTH)
@@ -383,13 +395,19 @@ def draw_row(drawing, columns, joins, left=0.0, pins=()):
     return placed, features
 
 
-def draw_closure(drawing, x):
-    """Tie Activ from each outer strip to its inner strip, as the ring closes at a cell edge."""
+def draw_closure(drawing, x, strap=()):
+    """Each inner strip tied to its rail: Activ to the outer strip, as the ring closes at a cell edge, or,
+    in a half that strap names, a contact on the inner strip strapped to the rail on Metal1."""
+    from clatchet.ring import draw_inner_contact
+
     half = t.CLOSURE_WIDTH / 2
     psd = t.PSD_WIDTH / 2
-    drawing.box("Activ", x - half, -t.STRIP_WIDTH / 2, x + half, t.INNER_PTAP_TOP)
-    drawing.box("pSD", x - psd, -t.OUTER_PSD_HALF, x + psd, t.INNER_PSD_TOP)
-    drawing.box("Activ", x - half, t.INNER_NTAP_BOTTOM, x + half, t.HEIGHT + t.STRIP_WIDTH / 2)
+    if "nmos" not in strap:
+        drawing.box("Activ", x - half, -t.STRIP_WIDTH / 2, x + half, t.INNER_PTAP_TOP)
+        drawing.box("pSD", x - psd, -t.OUTER_PSD_HALF, x + psd, t.INNER_PSD_TOP)
+    if "pmos" not in strap:
+        drawing.box("Activ", x - half, t.INNER_NTAP_BOTTOM, x + half, t.HEIGHT + t.STRIP_WIDTH / 2)
+    draw_inner_contact(drawing, x, halves=strap)
 
 
 def draw_drain(drawing, column, placed, index):

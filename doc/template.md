@@ -57,7 +57,7 @@ A tie is an abutted tie of the kit (rules pSD.e and pSD.f): the n+ source meets 
 | Gate and gate of a series stack | 0.31 | Gat.b; more where two head pads of different nets meet (0.48, Gat.b) |
 | Gate and drain | 0.255, or 0.285 for a finger under 0.30 um | Cnt.f, or Gat.d to the drain's pad; at least 0.34 from a head contact (M1.b), 0.51 beside a split gate |
 | Drain and tie, drain and drain | 0.44, 0.51 | Act.b |
-| Ring tie and a device | 0.335 plus the device's half width | pSD.a and pSD.d |
+| Ring tie and a device | 0.36 plus the device's half width | Act.b from a strap's 0.30 um contact pad, which also covers pSD.a and pSD.d of a closure (0.335) |
 
 Slices of one cell meet at the least joint that these rules give: Act.b (0.21 um) between facing Activ, or one shared column where the two slices end in the same tie or drain. The narrower build keeps those joints. No slice keeps the 0.36 um that a device needs from the ring closure except at the cell's two edges.
 
@@ -93,37 +93,49 @@ Each half has room for one such join beyond its contact row, because a strap tha
 
 A horizontal Metal1 wire passes a slice where no strap crosses its track, and a GatPoly run passes where it keeps Gat.b from every poly and Gat.d from every Activ over the slice's width. `clatchet.capacity` measures both on the drawn slice. The table comes from `python -m clatchet.capacity` on the committed generator.
 
-| Slice | W (um) | PMOS tie | Span (um) | Metal1 tracks | Middle runs | NMOS field runs | PMOS field runs | Passes |
+| Slice | W (um) | Ties | Span (um) | Metal1 tracks | Middle runs | NMOS field runs | PMOS field runs | Passes |
 |---|---|---|---|---|---|---|---|---|
 | inverter | 0.74, 0.44, 0.30 | outer | 0.70 | 1, 2, 9, 10, 11 | 2 | 0 | 0 | 7 |
-| inverter | 0.44 | inner | 0.87 | 1, 2, 9, 10, 11 | 2 | 0 | 2 | 9 |
-| inverter | 0.30 | inner | 0.87 | 1, 2, 9, 10, 11 | 2 | 0 | 3 | 10 |
+| inverter | 0.44 | PMOS inner | 0.87 | 1, 2, 9, 10, 11 | 2 | 0 | 2 | 9 |
+| inverter | 0.30 | PMOS inner | 0.87 | 1, 2, 9, 10, 11 | 2 | 0 | 3 | 10 |
+| inverter | 0.44 | inner | 0.87 | 1, 2, 9, 10, 11 | 2 | 2 | 2 | 11 |
+| inverter | 0.30 | inner | 0.87 | 1, 2, 9, 10, 11 | 2 | 2 | 3 | 12 |
 | transmission_gate | 0.30 | none | 1.32 | 1, 2, 9, 10, 11 | 2 | 2 | 3 | 12 |
 | clocked_inverter | 0.30 | outer | 1.18 | 1, 2, 9, 10, 11 | 2 | 0 | 0 | 7 |
 | c_element | 0.44 | outer | 1.18 | 1, 2, 9, 10, 11 | 2 | 0 | 0 | 7 |
-| c_element | 0.44 | inner | 1.35 | 1, 2, 9, 10, 11 | 2 | 0 | 2 | 9 |
+| c_element | 0.44 | PMOS inner | 1.35 | 1, 2, 9, 10, 11 | 2 | 0 | 2 | 9 |
+| c_element | 0.44 | inner | 1.35 | 1, 2, 9, 10, 11 | 2 | 2 | 2 | 11 |
 | mos_cap_delay | 0.30 | outer | 2.04 | 1, 2, 9, 10, 11 | 2 | 0 | 0 | 7 |
-| ring tie | none | none | 0.15 | 1 to 11 | 2 | 0 | 0 | 13 |
+| ring tie | none | closures | 0.30 | 1 to 11 | 2 | 0 | 0 | 13 |
+| ring tie | none | NMOS strap | 0.30 | 6 to 11 | 2 | 4 | 0 | 12 |
+| ring tie | none | PMOS strap | 0.30 | 1 to 5 | 2 | 0 | 5 | 12 |
+| ring tie | none | straps | 0.30 | none | 2 | 4 | 5 | 11 |
 
-The ties cross both fields, so only the transmission gate, which has none, keeps its field runs. Tracks 3 to 8 carry the drain and gate straps. The five free tracks come from three changes to the first template: the sources tie to the outer strips with no strap, each half has one contact row next to the middle, and the inner strips moved 0.10 um apart for a second middle run.
+"Inner" ties the sources of both halves to the inner strips. A ring tie drawn alone counts the field runs of a slice with no devices; between slices the runs that pass are those that the slices beside it pass.
 
-A slice of one unit can tie its PMOS sources to the inner ntap strip instead (`pmos_tie="inner"`, not offered by the PCells). The tie then runs down through the PMOS head zone, so each head moves 0.30 um clear of it and the slice grows by 0.17 um, but the PMOS field is free and its runs pass. They also reach a PMOS gate straight through GatPoly, by extending the gate's endcap up to the run. The PMOS source current then flows along the inner ntap strip to the nearest ring closure, through silicided Activ that the extraction does not give a resistance, so the option is kept for the DNU latch's small devices, where ring ties stand at most 5 um apart.
+The outer ties cross both fields, so with them only the transmission gate, which has none, keeps its field runs. Tracks 3 to 8 carry the drain and gate straps. The five free tracks come from three changes to the first template: the sources tie to the outer strips with no strap, each half has one contact row next to the middle, and the inner strips moved 0.10 um apart for a second middle run.
+
+A slice of one unit can tie its sources to the inner strips instead (`pmos_tie="inner"` and `nmos_tie="inner"`, not offered by the PCells). The tie then runs through the head zone to the inner strip, so each head moves 0.30 um clear of it and the slice grows by 0.17 um, the same for one half or both, but the field of that half is free and its runs pass. They also reach a gate of that half straight through GatPoly, by extending the gate's endcap out to the run. The NMOS tie is n+ Activ up to the inner pSD edge at 1.76 um and p+ above it, a butted tie as at the outer strips. The source current then flows along the inner strip to the nearest ring tie, through silicided Activ that the extraction does not give a resistance, so the option is kept for the DNU latch's small devices, where ring ties stand at most 5 um apart. The kit's DRC, run while designing, was clean on an inverter at W 0.30 and 0.44 um and a C-element at 0.44 um with inner ties in both halves, alone and beside a transmission gate and each form of ring tie.
+
+A ring tie takes one of four forms, each 0.30 um wide with 0.36 um to the devices beside it (Act.b from a strap's contact pad), so a row can change the form of a tie without moving its slices. In each half it is either a closure, Activ from the inner to the outer strip with no Metal1, which every Metal1 track passes and no field run does, or a strap, a contacted 0.30 um pad on the inner strip with 0.30 um of Metal1 down to the rail, as the fills' inner contacts are, which passes the field's runs but no Metal1 track between the strip and the rail.
 
 ## DNU latch wiring study
 
-The DNU latch is not drawn yet. Its wiring plan, `cells/clatchet_dnulatn_x1.wiring.toml`, holds the order of its 22 elements and ring ties, the size and PMOS tie of each element, and the track of every net, and is written by `scripts/wiring_search.py`. `python -m clatchet.wiring` checks it against the passes and pin straps measured on each element's drawn slice. A net reaches a pin by extending the pin's strap to its track, which crosses every track between. A middle-run net reaches a strap that crosses the middle through a contact, which blocks the other middle run there. A field-run net reaches a gate of its own half through a GatPoly stub. Two nets that end at one element from opposite sides may share a Metal1 track there when M1.b holds between their wires, and a net may change track at one of its pins.
+The DNU latch is not drawn yet. Its wiring plan, `cells/clatchet_dnulatn_x1.wiring.toml`, holds the order of its 22 elements and ring ties, the size and ties of each element, the form of each ring tie, and the track of every net, and is written by `scripts/wiring_search.py`. `python -m clatchet.wiring` checks it against the passes and pin straps measured on each element's drawn slice. A net reaches a pin by extending the pin's strap to its track, which crosses every track between. A middle-run net reaches a strap that crosses the middle through a contact, which blocks the other middle run there. A field-run net reaches a gate of its own half through a GatPoly stub. Two nets that end at one element from opposite sides may share a Metal1 track there when M1.b holds between their wires, and a net may change track at one of its pins. The search places the ring ties within the 5 um pitch and gives each the form that cuts the fewest nets passing there.
 
-The C-elements use W = 0.44 um and the inverters and transmission gates 0.30 um, with the output inverter at 0.44 um. The C-elements and inverters tie their PMOS sources to the inner strip.
+The C-elements use W = 0.44 um and the inverters and transmission gates 0.30 um, with the output inverter at 0.44 um. The C-elements and inverters tie the sources of both halves to the inner strips.
 
-The plan does not pass. The committed plan, the best of a search over seeds 0 to 11 of 1,500,000 steps each, still has 11 faults. Its busiest element, the C-element that drives C3, needs 10 of its 9 passes, and the row needs 73 sites (35.04 um, 176.60 um2, 6.08 times the 29.03 um2 of the kit's sg13g2_dllrq_1). These figures come from `python -m clatchet.wiring` on the committed plan. Under the earlier model, with no field reach, no shared tracks and no track changes, an exhaustive count over the orders left at least three faults at the transmission gates and one element over its passes in every order.
+The plan does not pass. The committed plan has 7 faults, though every element has a spare: its busiest element, the first clock inverter, uses 11 of its 12 passes, and the row needs 74 sites (35.52 um, 179.02 um2, 6.17 times the 29.03 um2 of the kit's sg13g2_dllrq_1). These figures come from `python -m clatchet.wiring` on the committed plan. It is the best of a search from seeded orders (seeds 100 to 107, 800,000 steps each) continued from its best plan (seeds 200 to 207, 600,000 steps each); a further 1,500,000 steps from that plan on seeds 400 to 407 found no better one. Four of the faults are at the feedback switches, where CK must reach an NMOS gate and an NCK net a PMOS gate from a field run of the other half; two are Metal1 nets over strapped ring ties, and one is a C-element whose two pins on Metal1 cross each other's track.
 
-The template is therefore not frozen. The changes made here (ties with no strap, one contact row a half, two middle runs, split transmission-gate heads and inner PMOS ties) raised a C-element from no Metal1 pass to seven or nine passes, but not to a spare. The levers left are a longer search, NMOS sources tied to the inner strip as well (two NMOS field runs more over each C-element), and Metal2 for the latch's clock nets, which the template forbids in a cell. `signoff/pending` keeps the row `plan:template:capacity` until a plan passes.
+The reason lies in the nets rather than the passes. A field run reaches gates only, so a net whose only other pins are drains, or whose next pin along the row is far off, must stay on one of the seven Metal1 tracks and middle runs for that stretch. Feedback inverter to feedback switch is such a net, drain to drain, and whichever stage of the latch's loop is cut to lay it in a row, three nets run back on those seven tracks over most of its length. Over the clock switches they meet D, the switch outputs A1 to A3 and the NCK nets, all of which also start at drains, and at most two pins of an element reach tracks 2 and 9 without crossing another track.
+
+The template therefore changes, and is still not frozen. Sources tied to the inner strips in both halves and ring ties that may strap either half to its rail raised a C-element to 11 passes and an inverter to 12, which gives every element of the committed plan a spare, so the capacity that the design review asked for is met. The remaining faults need more tracks that reach drains: a third middle run (0.31 um of height, taken from the PMOS band), drain contacts that a field run can reach through a GatPoly-to-Metal1 pad, or Metal2 for the three feedback nets, which the template forbids in a cell. `signoff/pending` keeps the row `plan:template:capacity` until a plan passes, and `tests/test_wiring.py` keeps its case as an expected failure.
 
 ## Latch-up ties
 
 Every tie Activ must lie within 6 um of a contact (LU.d and LU.d1), measured along the Activ. The closures join the inner strips to the contacted outer strips at both edges of every cell. A fill of 5 um or more carries ceil(width / 5 um) - 1 inner contacts, spread over its width at site centres, each in a 0.30 um pad of tie Activ strapped to its rail with 0.30 um of Metal1. `clatchet_fill_x16` (7.68 um) carries one pair at x = 4.08 um. The tap cell contacts both of its solid ties and straps them to the rails.
 
-A wide cell made of slices closes its rings inside with ring ties instead: a 0.15 um closure of each ring from the outer to the inner strip, with no Metal1, so every track still passes. The kit's DRC, run while designing, passed a 15.36 um ring with three ring ties and a 7.68 um ring with none, and reported LU.d and LU.d1 on an 11.52 um ring with none. A cell therefore places a ring tie at least every 5 um.
+A wide cell made of slices closes its rings inside with ring ties instead: in each half a 0.15 um closure of the ring from the outer to the inner strip, with no Metal1, so every track still passes, or a contacted pad on the inner strip strapped to the rail, so the field's runs pass (see Pass capacity). The kit's DRC, run while designing, passed a 15.36 um ring with three ring ties and a 7.68 um ring with none, and reported LU.d and LU.d1 on an 11.52 um ring with none. A cell therefore places a ring tie at least every 5 um.
 
 ## Digital boundary marker
 
