@@ -5,9 +5,9 @@ PYTHON ?= $(VENV)/bin/python
 export PDK_ROOT ?= /opt/pdk
 export PDK = ihp-sg13g2
 SIGNOFF ?= signoff
-CELLS = clatchet_inv_x1 clatchet_tap clatchet_fill_x1 clatchet_fill_x4 clatchet_fill_x16
+CELLS = clatchet_inv_x1 clatchet_inv_x4 clatchet_buf_x2 clatchet_tap clatchet_fill_x1 clatchet_fill_x4 clatchet_fill_x16
 
-.PHONY: all gds lef extract fillcap lib verilog block signoff test pytest views narrow venv clean
+.PHONY: all gds lef extract fillcap lib verilog block signoff leastarea test pytest views narrow venv clean
 
 all: venv gds lef verilog extract
 
@@ -58,6 +58,10 @@ pytest: venv
 signoff:
 	$(SIGNOFF) run signoff/clatchet.toml
 
+# the rules that signoff's last run saw each least-area build break, against tests/cases/least_area.toml
+leastarea:
+	$(PYTHON) -m clatchet.leastarea
+
 # every stage in the order of CI, each timed
 STAGE = stage() { name=$$1; shift; start=$$(date +%s); status=0; "$$@" || status=$$?; \
 	echo "stage $$name: $$(( $$(date +%s) - start )) s on $$(nproc) cores"; return $$status; }
@@ -69,6 +73,7 @@ test: venv
 	stage "characterisation" $(MAKE) --no-print-directory fillcap lib; \
 	stage "routed block" $(MAKE) --no-print-directory block; \
 	stage "signoff run" $(MAKE) --no-print-directory signoff; \
+	stage "least-area rules" $(MAKE) --no-print-directory leastarea; \
 	echo "open items (signoff/pending):"; grep -v '^\s*#' signoff/pending | grep -v '^\s*$$' || true
 
 clean:

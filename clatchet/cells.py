@@ -2,6 +2,7 @@
 
 import math
 import os
+from dataclasses import replace
 
 import klayout.db as db
 
@@ -18,6 +19,19 @@ CELLS = {
         "slices": [("inverter", {"W": "0.74u", "nf": "1", "drive": "1"})],
         "ports": ["A", "Y", "VDD", "VSS"],
         "function": "inverter",
+    },
+    "clatchet_inv_x4": {
+        "slices": [("inverter", {"W": "0.74u", "nf": "1", "drive": "4"})],
+        "ports": ["A", "Y", "VDD", "VSS"],
+        "function": "inverter",
+    },
+    "clatchet_buf_x2": {
+        # the first inverter's drain reaches the second's gate head on track 2
+        "slices": [("inverter", {"W": "0.74u", "nf": "1", "drive": "1"}, {"A": "A", "Y": "n1"}),
+                   ("inverter", {"W": "0.74u", "nf": "1", "drive": "2"}, {"A": "n1", "Y": "Y"})],
+        "wires": {"n1": "m1:2"},
+        "ports": ["A", "Y", "VDD", "VSS"],
+        "function": "buffer",
     },
     "clatchet_tap": {
         "sites": 1,
@@ -50,9 +64,68 @@ class CellError(ValueError):
     pass
 
 
+RAIL_NETS = ("VDD", "VSS")
+
+
+class Instance:
+    """A primitive slice placed in a cell, its pins on the cell's nets.
+
+    A net of the slice that is not a pin gets the instance's own name, so
+    that two slices of one cell never share a net by accident.
+    """
+
+    def __init__(self, item, nets, name):
+        self.item = item
+        self.nets = dict(nets)
+        self.instance = name
+        for pin in self.nets:
+            if pin not in item.pins:
+                raise CellError(f"{name}: {item.name} has no pin {pin!r}")
+
+    def __getattr__(self, attribute):
+        return getattr(self.item, attribute)
+
+    def net(self, net):
+        if net is None or net in RAIL_NETS:
+            return net
+        return self.nets.get(net, f"{self.instance}.{net}")
+
+    @property
+    def pins(self):
+        return tuple(self.net(pin) for pin in self.item.pins)
+
+    @property
+    def joins(self):
+        return {self.net(net): channel for net, channel in self.item.joins.items()}
+
+    def columns(self):
+        return [replace(column, nmos=self.net(column.nmos), pmos=self.net(column.pmos))
+                for column in self.item.columns()]
+
+
 def slices_of(name):
+    """The cell's slices, each on the nets that the cell's table gives its pins."""
     spec = CELLS[name]
-    return [PRIMITIVES[kind](**params) for kind, params in spec.get("slices", [])]
+    items = []
+    for index, entry in enumerate(spec.get("slices", [])):
+        kind, params = entry[0], entry[1]
+        item = PRIMITIVES[kind](**params)
+        if len(entry) > 2:
+            item = Instance(item, entry[2], f"x{index}")
+        items.append(item)
+    check_wires(name, items)
+    return items
+
+
+def check_wires(name, items):
+    """Every net that the cell's wiring names must be a net of one of its slices."""
+    nets = set()
+    for item in items:
+        for column in item.columns():
+            nets.update(net for net in (column.nmos, column.pmos) if net)
+    for net in CELLS[name].get("wires", {}):
+        if net not in nets:
+            raise CellError(f"{name}: the wiring names net {net!r}, which no slice has")
 
 
 def capacitors_of(name):
@@ -70,10 +143,11 @@ def row_columns(slices):
     return columns
 
 
-def row_joins(slices):
+def row_joins(slices, wires=None):
     joins = {}
     for item in slices:
         joins.update(item.joins)
+    joins.update(wires or {})
     return joins
 
 
@@ -107,7 +181,7 @@ def draw(name, sites=None):
         return draw_fill(capacitors_of(name), sites or natural)
     inner = {"every": "every", "none": []}.get(spec.get("taps"))
     return draw_slices(slices_of(name), sites, natural=natural, solid=spec.get("solid", False),
-                       inner_contacts=inner, ports=spec["ports"])
+                       inner_contacts=inner, ports=spec["ports"], wires=spec.get("wires"))
 
 
 def check_sites(sites):
@@ -115,7 +189,7 @@ def check_sites(sites):
         raise CellError(f"sites = {sites!r} is below one")
 
 
-def draw_slices(slices, sites=None, natural=None, solid=False, inner_contacts=None, ports=None):
+def draw_slices(slices, sites=None, natural=None, solid=False, inner_contacts=None, ports=None, wires=None):
     """Slices side by side inside both rings.
 
     At the natural width the row is centred and every pin gets a landing for
@@ -146,7 +220,7 @@ def draw_slices(slices, sites=None, natural=None, solid=False, inner_contacts=No
     pins = set(ports or []) - {"VDD", "VSS"}
     if not ports:
         pins = {pin for item in slices for pin in item.pins}
-    draw_row(drawing, row_columns(slices), row_joins(slices), left=left, pins=pins)
+    draw_row(drawing, row_columns(slices), row_joins(slices, wires), left=left, pins=pins)
     if not packed and ports:
         land_pins(drawing, sorted(pins))
     return drawing

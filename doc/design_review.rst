@@ -168,9 +168,8 @@ table names that part and its row in ``signoff/pending``.
 Findings on the first cells and their review
 --------------------------------------------
 
-R12 came from the first five cells, and R14 to R17 from a review of the
-changes that followed them. R13 belongs to the least-area build of the next
-cells and is not carried here yet.
+R12 and R13 came from the first five cells, and R14 to R17 from a review
+of the changes that followed them.
 
 .. list-table::
    :header-rows: 1
@@ -194,6 +193,24 @@ cells and is not carried here yet.
        Gat.d among other rules, and ``lvs`` passes on both fills.
        ``tests/test_least_area.py`` checks that the stated banks do not fit
        one site narrower.
+   * - R13, a least-area build with a stale LEF is caught for the wrong reason
+     - The narrower GDS of ``clatchet_inv_x1`` was first rejected on pSD.b,
+       because signoff placed it between taps by its committed four-site
+       LEF, which left a gap beside the narrower layout. The rule that
+       should decide was not the one that fired.
+     - medium
+     - ``make narrow`` writes the narrower LEF with the narrower GDS, and
+       ``tests/cases/least_area.toml`` names for each wide cell the rule
+       that its narrower build must break. ``clatchet.leastarea`` reads,
+       after ``signoff run``, the DRC items of each least-area fault's own
+       run and fails, printing both, when the named rule is not among the
+       rules broken; a missing or garbled report or section fails too.
+     - ``make leastarea`` in CI after ``signoff run``: all five faults
+       (``clatchet_inv_x1``, ``clatchet_inv_x4``, ``clatchet_buf_x2`` on
+       pSD.j, the two fills on Gat.d) break their named rule.
+       ``tests/test_leastarea.py`` covers another rule, a passed rule, a
+       rule of another cell, an uncaught fault, and missing, garbled and
+       sectionless reports.
    * - R14, a fill defined as the largest capacitor that fits proves nothing
      - At three sites no capacitor fits, so the rule yields the legal empty
        fill again. The capacitors also leak, which a fill without Liberty

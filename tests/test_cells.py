@@ -54,3 +54,24 @@ def test_landing_beside_other_metal(gap, found):
 def test_unknown_cell():
     with pytest.raises(CellError, match="nocell"):
         draw("nocell")
+
+
+def test_wiring_of_a_net_no_slice_has(monkeypatch):
+    spec = dict(CELLS["clatchet_buf_x2"], wires={"n1": "m1:2", "n9": "m1:1"})
+    monkeypatch.setitem(CELLS, "clatchet_buf_x2", spec)
+    with pytest.raises(CellError, match="the wiring names net 'n9', which no slice has"):
+        draw("clatchet_buf_x2")
+
+
+def test_pin_map_of_a_pin_the_slice_lacks(monkeypatch):
+    spec = dict(CELLS["clatchet_buf_x2"])
+    spec["slices"] = [spec["slices"][0][:2] + ({"A": "A", "Z": "n1"},), spec["slices"][1]]
+    monkeypatch.setitem(CELLS, "clatchet_buf_x2", spec)
+    with pytest.raises(CellError, match="inverter has no pin 'Z'"):
+        draw("clatchet_buf_x2")
+
+
+def test_slices_of_one_cell_keep_their_nets_apart():
+    drawing = draw("clatchet_buf_x2")
+    nets = {net for _, _, net in drawing.shapes if net}
+    assert {"A", "Y", "n1", "VDD", "VSS"} == nets

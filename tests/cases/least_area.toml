@@ -11,6 +11,18 @@ narrower_fails = "pSD.j"
 reason = "the inverter needs 1.42 um between its ring closures; two sites give 0.96 um"
 
 [[cell]]
+name = "clatchet_inv_x4"
+sites = 6
+narrower_fails = "pSD.j"
+reason = "four inverter units need 2.76 um with the ring closures; five sites give 2.40 um"
+
+[[cell]]
+name = "clatchet_buf_x2"
+sites = 6
+narrower_fails = "pSD.j"
+reason = "inverters of one and two units at a 0.21 um joint need 2.73 um with the ring closures; five sites give 2.40 um"
+
+[[cell]]
 name = "clatchet_tap"
 sites = 1
 reason = "one site is the least width of any cell, so it has no narrower build"
