@@ -33,6 +33,26 @@ CELLS = {
         "ports": ["A", "Y", "VDD", "VSS"],
         "function": "buffer",
     },
+    "clatchet_tiehi": {
+        # a diode-connected NMOS holds n1 low (the switch's PMOS, gate n1 between n1 and VSS, stays off),
+        # and the inverter's PMOS drives H from VDD
+        "slices": [("transmission_gate", {"W": "0.3u", "nf": "1", "drive": "1"},
+                    {"A": "VSS", "B": "n1", "EN": "n1", "ENB": "n1"}),
+                   ("inverter", {"W": "0.74u", "nf": "1", "drive": "1"}, {"A": "n1", "Y": "H"})],
+        "wires": {"n1": "m1:9"},
+        "ports": ["H", "VDD", "VSS"],
+        "function": "tie high",
+    },
+    "clatchet_tielo": {
+        # a diode-connected PMOS holds n1 high (the switch's NMOS, gate n1 between VDD and n1, stays off),
+        # and the inverter's NMOS drives L to VSS
+        "slices": [("transmission_gate", {"W": "0.3u", "nf": "1", "drive": "1"},
+                    {"A": "VDD", "B": "n1", "EN": "n1", "ENB": "n1"}),
+                   ("inverter", {"W": "0.74u", "nf": "1", "drive": "1"}, {"A": "n1", "Y": "L"})],
+        "wires": {"n1": "m1:2"},
+        "ports": ["L", "VDD", "VSS"],
+        "function": "tie low",
+    },
     "clatchet_tap": {
         "sites": 1,
         "solid": True,
@@ -81,6 +101,9 @@ class Instance:
         for pin in self.nets:
             if pin not in item.pins:
                 raise CellError(f"{name}: {item.name} has no pin {pin!r}")
+        for pin, net in self.nets.items():
+            if net in RAIL_NETS and dict(item.joins).get(pin, "").startswith("poly"):
+                raise CellError(f"{name}: pin {pin} of {item.name} cannot be on {net}, its join is GatPoly")
 
     def __getattr__(self, attribute):
         return getattr(self.item, attribute)
@@ -99,8 +122,12 @@ class Instance:
         return {self.net(net): channel for net, channel in self.item.joins.items()}
 
     def columns(self):
-        return [replace(column, nmos=self.net(column.nmos), pmos=self.net(column.pmos))
-                for column in self.item.columns()]
+        # a split gate whose two halves land on one net needs no split
+        columns = []
+        for column in self.item.columns():
+            nmos, pmos = self.net(column.nmos), self.net(column.pmos)
+            columns.append(replace(column, nmos=nmos, pmos=pmos, split=column.split and nmos != pmos))
+        return columns
 
 
 def slices_of(name):

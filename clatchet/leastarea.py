@@ -5,7 +5,10 @@
 # build of each cell broke, and compares them with the rule that
 # tests/cases/least_area.toml names for the cell (design review R13). A
 # cell whose named rule is not among them, and a report that is missing,
-# garbled or lacks a section, fail.
+# garbled or lacks a section, fail. A cell whose case failed when it was
+# written stays as it is, as a miss listed in signoff/pending under the key
+# plan:leastarea:CELL; it is printed and does not fail, and a listed row
+# under which nothing fails does.
 
 import argparse
 import json
@@ -15,6 +18,8 @@ import tomllib
 
 CASES = os.path.join("tests", "cases", "least_area.toml")
 REPORT = os.path.join("build", "signoff", "clatchet")
+PENDING = os.path.join("signoff", "pending")
+MISS_KEY = "plan:leastarea:"
 
 
 class ReportError(ValueError):
@@ -105,23 +110,53 @@ def compare(folder=REPORT, cases=CASES):
     return lines, failures
 
 
+def listed_misses(path=PENDING):
+    """Cells whose least-area case is a listed miss, with the row's reason."""
+    if not os.path.isfile(path):
+        raise ReportError(f"{path} is missing")
+    misses = {}
+    with open(path) as handle:
+        for line in handle:
+            if line.startswith(MISS_KEY):
+                key, _, reason = line.strip().partition(" ")
+                misses[key[len(MISS_KEY):]] = reason.strip()
+    return misses
+
+
+def judge(lines, failures, misses):
+    """Failures that fail the check: those of unlisted cells, and listed rows under which nothing fails."""
+    failing, listed = [], []
+    failed = set()
+    for failure in failures:
+        cell = failure.split(":", 1)[0]
+        failed.add(cell)
+        (listed if cell in misses else failing).append(failure)
+    for cell in sorted(set(misses) - failed):
+        failing.append(f"{cell}: listed as a miss ({MISS_KEY}{cell}), but its case passes; remove the row")
+    return failing, listed
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m clatchet.leastarea",
                                      description="Compare the rules that the least-area builds broke in the last "
                                                  "signoff run with those that the cases name.")
     parser.add_argument("--report", default=REPORT, help="signoff's output folder of the library")
     parser.add_argument("--cases", default=CASES)
+    parser.add_argument("--pending", default=PENDING)
     options = parser.parse_args(argv)
     try:
         lines, failures = compare(options.report, options.cases)
+        failing, listed = judge(lines, failures, listed_misses(options.pending))
     except ReportError as error:
         print(f"least-area rules: error: {error}")
         return 1
     for line in lines:
         print(f"least-area rule: {line}")
-    for line in failures:
+    for line in listed:
+        print(f"least-area rule: MISS (listed in {options.pending}) {line}")
+    for line in failing:
         print(f"least-area rule: FAIL {line}")
-    return 1 if failures else 0
+    return 1 if failing else 0
 
 
 if __name__ == "__main__":

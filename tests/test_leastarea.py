@@ -6,7 +6,7 @@ import shutil
 
 import pytest
 
-from clatchet.leastarea import ReportError, broken_rules, compare, load_cases, main
+from clatchet.leastarea import ReportError, broken_rules, compare, judge, listed_misses, load_cases, main
 
 
 @pytest.fixture
@@ -108,8 +108,39 @@ def test_wide_case_without_rule_fails(tmp_path):
         load_cases(str(path))
 
 
+def pending_file(tmp_path, *rows):
+    path = tmp_path / "pending"
+    path.write_text("# open items\nplan:cell:other   not drawn\n" + "".join(f"{row}\n" for row in rows))
+    return str(path)
+
+
 def test_main_exit_codes(report, cases, tmp_path, capsys):
-    assert main(["--report", str(report), "--cases", cases]) == 0
-    assert main(["--report", str(tmp_path / "none"), "--cases", cases]) == 1
+    pending = pending_file(tmp_path)
+    assert main(["--report", str(report), "--cases", cases, "--pending", pending]) == 0
+    assert main(["--report", str(tmp_path / "none"), "--cases", cases, "--pending", pending]) == 1
     assert "FAIL cell_a" in capsys.readouterr().out
-    assert main(["--report", str(report), "--cases", str(tmp_path / "none.toml")]) == 1
+    assert main(["--report", str(report), "--cases", str(tmp_path / "none.toml"), "--pending", pending]) == 1
+    assert main(["--report", str(report), "--cases", cases, "--pending", str(tmp_path / "none")]) == 1
+
+
+def test_listed_miss_is_printed_and_does_not_fail(report, cases, tmp_path, capsys):
+    edit(fault_report(report, "cell_b"),
+         lambda data: data["checks"]["drc"]["items"][1].update(name="cell_b/pSD.b"))
+    pending = pending_file(tmp_path, "plan:leastarea:cell_b   miss: breaks pSD.b, not Gat.d")
+    assert main(["--report", str(report), "--cases", cases, "--pending", pending]) == 0
+    assert "MISS (listed in" in capsys.readouterr().out
+    assert main(["--report", str(report), "--cases", cases, "--pending", pending_file(tmp_path)]) == 1
+
+
+def test_listed_row_without_failure_fails(report, cases, tmp_path):
+    pending = pending_file(tmp_path, "plan:leastarea:cell_a   miss: once failed")
+    assert main(["--report", str(report), "--cases", cases, "--pending", pending]) == 1
+    failing, listed = judge([], [], listed_misses(pending))
+    assert listed == [] and failing == ["cell_a: listed as a miss (plan:leastarea:cell_a), but its case passes; "
+                                        "remove the row"]
+
+
+def test_listed_miss_covers_only_its_cell(tmp_path):
+    misses = listed_misses(pending_file(tmp_path, "plan:leastarea:cell_b   miss: x"))
+    failing, listed = judge([], ["cell_a: breaks no rule", "cell_b: breaks no rule"], misses)
+    assert failing == ["cell_a: breaks no rule"] and listed == ["cell_b: breaks no rule"]

@@ -427,6 +427,11 @@ def draw_drain(drawing, column, placed, index):
     drawing.box("Cont", x - contact, t.PMOS_CONTACT_BOTTOM, x + contact, t.PMOS_CONTACT_BOTTOM + t.CONT_SIZE)
     wire = t.WIRE_WIDTH / 2
     drawing.box("Metal1", x - wire, NMOS_STRAP_BOTTOM, x + wire, PMOS_STRAP_TOP, net=column.nmos)
+    # a drain on a rail, as a tie cell's diode has, straps on to that rail
+    if column.nmos == "VSS":
+        drawing.box("Metal1", x - wire, 0, x + wire, NMOS_STRAP_BOTTOM, net="VSS")
+    elif column.nmos == "VDD":
+        drawing.box("Metal1", x - wire, PMOS_STRAP_TOP, x + wire, t.HEIGHT, net="VDD")
 
 
 def draw_join(drawing, net, items, channel):

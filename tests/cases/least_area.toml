@@ -23,6 +23,18 @@ narrower_fails = "pSD.j"
 reason = "inverters of one and two units at a 0.21 um joint need 2.73 um with the ring closures; five sites give 2.40 um"
 
 [[cell]]
+name = "clatchet_tiehi"
+sites = 6
+narrower_fails = "NW.c"
+reason = "the diode switch and the inverter need 2.61 um with the ring closures; five sites give 2.40 um"
+
+[[cell]]
+name = "clatchet_tielo"
+sites = 6
+narrower_fails = "NW.c"
+reason = "the diode switch and the inverter need 2.61 um with the ring closures; five sites give 2.40 um"
+
+[[cell]]
 name = "clatchet_tap"
 sites = 1
 reason = "one site is the least width of any cell, so it has no narrower build"
