@@ -53,6 +53,17 @@ CELLS = {
         "ports": ["L", "VDD", "VSS"],
         "function": "tie low",
     },
+    "clatchet_celem_x1": {
+        # the inverting C-element drives the stack node s, the output inverter drives Y, and a keeper of
+        # the kit's narrowest finger holds s from Y; B's head lies too close to s for a landing, so a spur
+        # carries it up to track 10
+        "slices": [("c_element", {"W": "0.74u", "nf": "1", "drive": "1"}, {"A": "A", "B": "B", "Y": "s"}),
+                   ("inverter", {"W": "0.15u", "nf": "1", "drive": "1"}, {"A": "Y", "Y": "s"}),
+                   ("inverter", {"W": "0.74u", "nf": "1", "drive": "1"}, {"A": "s", "Y": "Y"})],
+        "wires": {"s": "m1:2", "Y": "m1:9", "B": "m1:10"},
+        "ports": ["A", "B", "Y", "VDD", "VSS"],
+        "function": "C-element",
+    },
     "clatchet_tap": {
         "sites": 1,
         "solid": True,
@@ -247,7 +258,7 @@ def draw_slices(slices, sites=None, natural=None, solid=False, inner_contacts=No
     pins = set(ports or []) - {"VDD", "VSS"}
     if not ports:
         pins = {pin for item in slices for pin in item.pins}
-    draw_row(drawing, row_columns(slices), row_joins(slices, wires), left=left, pins=pins)
+    draw_row(drawing, row_columns(slices), row_joins(slices, wires), left=left, pins=pins, spurs=set(wires or {}))
     if not packed and ports:
         land_pins(drawing, sorted(pins))
     return drawing

@@ -291,8 +291,12 @@ def contact_column(group, half):
     return group[0]
 
 
-def draw_row(drawing, columns, joins, left=0.0, pins=()):
-    """Draw placed columns between the rings, label the pins and return the features of every net."""
+def draw_row(drawing, columns, joins, left=0.0, pins=(), spurs=()):
+    """Draw placed columns between the rings, label the pins and return the features of every net.
+
+    A net named in spurs is drawn on its channel even with one feature, so a
+    pin crowded by its neighbours reaches a track where it can land.
+    """
     placed = layout(columns, left)
     features = {}
 
@@ -378,9 +382,9 @@ def draw_row(drawing, columns, joins, left=0.0, pins=()):
             drawing.box("Metal1", x - wire, PMOS_PAD_BOTTOM, x + wire, PMOS_HEAD_TOP, net=pmos)
             feature(pmos, x, "pmos")
 
-    # joins of nets with several features
+    # joins of nets with several features, and spurs that carry a one-feature net to its channel
     for net, items in features.items():
-        if net in RAILS or len(items) < 2:
+        if net in RAILS or (len(items) < 2 and net not in spurs):
             continue
         if net not in joins:
             raise ParameterError(f"net {net} has {len(items)} columns and no join in this slice")

@@ -35,6 +35,12 @@ narrower_fails = "NW.c"
 reason = "the diode switch and the inverter need 2.61 um with the ring closures; five sites give 2.40 um"
 
 [[cell]]
+name = "clatchet_celem_x1"
+sites = 8
+narrower_fails = "pSD.j"
+reason = "the C-element, the keeper and the output inverter need 3.75 um with the ring closures; seven sites give 3.36 um"
+
+[[cell]]
 name = "clatchet_tap"
 sites = 1
 reason = "one site is the least width of any cell, so it has no narrower build"
