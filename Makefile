@@ -5,7 +5,7 @@ PYTHON ?= $(VENV)/bin/python
 export PDK_ROOT ?= /opt/pdk
 export PDK = ihp-sg13g2
 SIGNOFF ?= signoff
-CELLS = clatchet_inv_x1 clatchet_inv_x4 clatchet_buf_x2 clatchet_tiehi clatchet_tielo clatchet_celem_x1 clatchet_tap clatchet_fill_x1 clatchet_fill_x4 clatchet_fill_x16
+CELLS = clatchet_inv_x1 clatchet_inv_x4 clatchet_buf_x2 clatchet_tiehi clatchet_tielo clatchet_celem_x1 clatchet_latn_x1 clatchet_tap clatchet_fill_x1 clatchet_fill_x4 clatchet_fill_x16
 
 .PHONY: all gds lef extract fillcap lib verilog block signoff leastarea test pytest views narrow venv clean
 

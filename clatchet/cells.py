@@ -11,6 +11,7 @@ from clatchet.drawing import Drawing, dbu
 from clatchet.primitives import PRIMITIVES
 from clatchet.primitives.mos_cap_delay import Capacitor
 from clatchet.primitives.params import parse_width
+from clatchet.primitives.ring_tie import RingTie
 from clatchet.primitives.slice import draw_row, right_edge, layout
 from clatchet.ring import draw_ring, inner_contact_positions
 
@@ -63,6 +64,22 @@ CELLS = {
         "wires": {"s": "m1:2", "Y": "m1:9", "B": "m1:10"},
         "ports": ["A", "B", "Y", "VDD", "VSS"],
         "function": "C-element",
+    },
+    "clatchet_latn_x1": {
+        # Q = D while CK = 0: the switch passes D to the storage node s while CK is low, the clocked
+        # inverter holds s from sb while CK is high, and the output inverter drives Q from sb
+        "slices": [("transmission_gate", {"W": "0.3u", "nf": "1", "drive": "1"},
+                    {"A": "D", "B": "s", "EN": "ckb", "ENB": "CK"}),
+                   ("inverter", {"W": "0.3u", "nf": "1", "drive": "1"}, {"A": "CK", "Y": "ckb"}),
+                   ("ring_tie", {}),
+                   ("clocked_inverter", {"W": "0.3u", "nf": "1", "drive": "1"},
+                    {"A": "sb", "Y": "s", "CK": "CK", "CKB": "ckb"}),
+                   ("inverter", {"W": "0.3u", "nf": "1", "drive": "1"}, {"A": "s", "Y": "sb"}),
+                   ("inverter", {"W": "0.74u", "nf": "1", "drive": "1"}, {"A": "sb", "Y": "Q"})],
+        "wires": {"CK": "m1:2", "ckb": "m1:9", "s": "poly:middle", "sb": "m1:1"},
+        "nodes": ["s"],
+        "ports": ["D", "CK", "Q", "VDD", "VSS"],
+        "function": "latch",
     },
     "clatchet_tap": {
         "sites": 1,
@@ -147,7 +164,7 @@ def slices_of(name):
     items = []
     for index, entry in enumerate(spec.get("slices", [])):
         kind, params = entry[0], entry[1]
-        item = PRIMITIVES[kind](**params)
+        item = RingTie(**params) if kind == "ring_tie" else PRIMITIVES[kind](**params)
         if len(entry) > 2:
             item = Instance(item, entry[2], f"x{index}")
         items.append(item)
@@ -219,7 +236,7 @@ def draw(name, sites=None):
         return draw_fill(capacitors_of(name), sites or natural)
     inner = {"every": "every", "none": []}.get(spec.get("taps"))
     return draw_slices(slices_of(name), sites, natural=natural, solid=spec.get("solid", False),
-                       inner_contacts=inner, ports=spec["ports"], wires=spec.get("wires"))
+                       inner_contacts=inner, ports=spec["ports"], wires=spec.get("wires"), nodes=spec.get("nodes"))
 
 
 def check_sites(sites):
@@ -227,7 +244,8 @@ def check_sites(sites):
         raise CellError(f"sites = {sites!r} is below one")
 
 
-def draw_slices(slices, sites=None, natural=None, solid=False, inner_contacts=None, ports=None, wires=None):
+def draw_slices(slices, sites=None, natural=None, solid=False, inner_contacts=None, ports=None, wires=None,
+                nodes=None):
     """Slices side by side inside both rings.
 
     At the natural width the row is centred and every pin gets a landing for
@@ -243,7 +261,9 @@ def draw_slices(slices, sites=None, natural=None, solid=False, inner_contacts=No
     width = round(sites * t.SITE_WIDTH, 3)
     drawing = Drawing(width)
 
-    # ring and rails
+    # ring and rails; a cell of slices ties its inner strips with ring tie slices instead of contacts
+    if inner_contacts is None and slices:
+        inner_contacts = []
     if inner_contacts == "every":
         inner_contacts = [t.site_centre(index) for index in range(sites)]
     draw_ring(drawing, width, solid=solid, inner_contacts=inner_contacts)
@@ -258,10 +278,34 @@ def draw_slices(slices, sites=None, natural=None, solid=False, inner_contacts=No
     pins = set(ports or []) - {"VDD", "VSS"}
     if not ports:
         pins = {pin for item in slices for pin in item.pins}
-    draw_row(drawing, row_columns(slices), row_joins(slices, wires), left=left, pins=pins, spurs=set(wires or {}))
+    placed, _ = draw_row(drawing, row_columns(slices), row_joins(slices, wires), left=left, pins=pins,
+                         spurs=set(wires or {}))
+    check_ring_ties(placed, width)
     if not packed and ports:
         land_pins(drawing, sorted(pins))
+    for net in nodes or ():
+        label_node(drawing, net)
     return drawing
+
+
+def check_ring_ties(placed, width):
+    """Closures of both rings, at the cell's edges and at its ring ties, lie at most the inner-contact pitch
+    apart, so every inner strip stays within the latch-up reach of a contact (LU.d, LU.d1)."""
+    positions = [t.CLOSURE_WIDTH / 2] + [column.x for column in placed if column.kind == "closure"]
+    positions.append(width - t.CLOSURE_WIDTH / 2)
+    for left, right in zip(positions, positions[1:]):
+        if right - left > t.INNER_CONTACT_PITCH + 1e-9:
+            raise CellError(f"ring closures at x = {left:.3f} and {right:.3f} um lie {right - left:.3f} um apart, "
+                            f"more than the {t.INNER_CONTACT_PITCH} um that the inner strips allow; add a ring tie")
+
+
+def label_node(drawing, net):
+    """Name an inner node on the middle of its first Metal1 shape, for benches that probe it."""
+    shapes = sorted(box for box, _ in drawing.metal(net))
+    if not shapes:
+        raise CellError(f"node {net!r} has no Metal1 to label")
+    left, bottom, right, top = shapes[0]
+    drawing.node_label(net, (left + right) / 2, (bottom + top) / 2)
 
 
 def draw_fill(banks, sites):

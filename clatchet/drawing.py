@@ -29,6 +29,7 @@ class Drawing:
         self.width = width
         self.shapes = []
         self.labels = []
+        self.node_labels = []
 
     def box(self, layer, x1, y1, x2, y2, net=None):
         if layer not in LAYERS:
@@ -39,6 +40,10 @@ class Drawing:
 
     def label(self, net, x, y):
         self.labels.append((net, round(x, 4), round(y, 4)))
+
+    def node_label(self, net, x, y):
+        """A text that names an inner node for benches; it is no pin."""
+        self.node_labels.append((net, round(x, 4), round(y, 4)))
 
     def metal(self, net=None):
         return [(box, shape_net) for layer, box, shape_net in self.shapes
@@ -75,5 +80,5 @@ class Drawing:
             for (x1, y1, x2, y2), _ in self.metal(net):
                 pin.insert(db.Box(dbu(x1), dbu(y1), dbu(x2), dbu(y2)))
             cell.shapes(pin_layer).insert(pin.merged())
-        for net, x, y in self.labels:
+        for net, x, y in self.labels + self.node_labels:
             cell.shapes(text_layer).insert(db.Text(net, db.Trans(dbu(x), dbu(y))))

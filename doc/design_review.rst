@@ -233,7 +233,10 @@ of the changes that followed them.
        share a tie or drain column, in the natural and in the narrower build.
      - ``tests/test_slices.py`` measures a two-slice joint of 0.21 um in both
        halves and a shared column. The least-area faults of the multi-slice
-       cells come with those cells (``plan:fault:least_area_new_cells``).
+       cells ``clatchet_buf_x2``, ``clatchet_tiehi``, ``clatchet_tielo``,
+       ``clatchet_celem_x1`` and ``clatchet_latn_x1`` are caught in
+       ``signoff run``, each one site narrower than the slices packed at
+       their least joints.
    * - R16, two of the three wiring levers give no spare
      - With sources strapped to the rails no Metal1 track passes a
        C-element or inverter slice, and the field holds two NMOS and three

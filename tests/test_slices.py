@@ -5,7 +5,7 @@ import pytest
 from conftest import GATES_PER_UNIT, KINDS, LARGEST_NF, gate_counts
 
 from clatchet import capacity, template as t
-from clatchet.cells import draw_slices, required_width
+from clatchet.cells import Instance, draw_slices, required_width
 from clatchet.drawing import dbu
 from clatchet.primitives import PRIMITIVES, CElement, Inverter, ParameterError
 from clatchet.primitives.ring_tie import RingTie
@@ -161,7 +161,8 @@ def test_metal_clear_of_sides(kind, W, nf, drive):
 
 # Meet at Act.b after a drain
 @pytest.mark.parametrize("row", [
-    pytest.param(lambda: [Inverter(), Inverter()], id="inverter-inverter"),
+    pytest.param(lambda: [Instance(Inverter(), {"A": "A1", "Y": "Y1"}, "x0"),
+                          Instance(Inverter(), {"A": "A2", "Y": "Y2"}, "x1")], id="inverter-inverter"),
     pytest.param(lambda: [CElement(), Inverter()], id="c_element-inverter"),
     pytest.param(lambda: [CElement(W="0.44u"), Inverter(W="0.3u")], id="c_element-inverter-latch"),
 ])
@@ -173,7 +174,8 @@ def test_drain_meets_tie(row):
 
 # Meet tie to tie between two-finger inverters
 def test_two_finger_inverters_meet_at_ties():
-    first, second = Inverter(nf="2"), Inverter(nf="2")
+    first = Instance(Inverter(nf="2"), {"A": "A1", "Y": "Y1"}, "x0")
+    second = Instance(Inverter(nf="2"), {"A": "A2", "Y": "Y2"}, "x1")
     drawing = draw_slices([first, second])
     for half in ("nmos", "pmos"):
         assert facing_gaps(drawing, half) == [t.ACT_SPACE], half

@@ -271,13 +271,13 @@ def span(columns):
 # Shapes
 
 def bars(placed, half):
-    """Runs of consecutive gates of one net in a half, as lists of columns."""
+    """Runs of consecutive gates of one net in a half within one slice, as lists of columns."""
     groups = []
     for column in placed:
         if column.kind != "gate":
             continue
         net = getattr(column, half)
-        if groups and getattr(groups[-1][-1], half) == net:
+        if groups and getattr(groups[-1][-1], half) == net and groups[-1][-1].owner is column.owner:
             groups[-1].append(column)
         else:
             groups.append([column])

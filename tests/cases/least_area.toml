@@ -41,6 +41,12 @@ narrower_fails = "pSD.j"
 reason = "the C-element, the keeper and the output inverter need 3.75 um with the ring closures; seven sites give 3.36 um"
 
 [[cell]]
+name = "clatchet_latn_x1"
+sites = 14
+narrower_fails = "pSD.j"
+reason = "the switch, clock inverter, ring tie, clocked inverter and two inverters need 6.67 um with the ring closures; thirteen sites give 6.24 um"
+
+[[cell]]
 name = "clatchet_tap"
 sites = 1
 reason = "one site is the least width of any cell, so it has no narrower build"

@@ -1,6 +1,6 @@
 # clatchet
 
-clatchet is a library of guard-ringed row cells for IHP SG13G2, meant for space electronics that must keep its state through double-node upsets. Every cell sits on its own 0.48 um by 5.04 um site, carries a continuous ptap ring around its NMOS half and an ntap ring around its PMOS half, and is drawn by the project's own generator. The library will grow to plain and double-node-upset tolerant latches, clock gates and clock muxes. This release holds the row template, the five primitive PCells and the first ten row cells.
+clatchet is a library of guard-ringed row cells for IHP SG13G2, meant for space electronics that must keep its state through double-node upsets. Every cell sits on its own 0.48 um by 5.04 um site, carries a continuous ptap ring around its NMOS half and an ntap ring around its PMOS half, and is drawn by the project's own generator. The library will grow to plain and double-node-upset tolerant latches, clock gates and clock muxes. This release holds the row template, the five primitive PCells and the eleven row cells of Release 1.
 
 | Cell | Function | Width | Area | Nearest kit cell | Kit area | Ratio |
 |---|---|---|---|---|---|---|
@@ -10,12 +10,13 @@ clatchet is a library of guard-ringed row cells for IHP SG13G2, meant for space 
 | `clatchet_tiehi` | H = 1 through a PMOS from VDD | 6 sites, 2.88 um | 14.52 um² | sg13g2_tiehi | 7.26 um² | 2.00 |
 | `clatchet_tielo` | L = 0 through an NMOS to VSS | 6 sites, 2.88 um | 14.52 um² | sg13g2_tielo | 7.26 um² | 2.00 |
 | `clatchet_celem_x1` | Y = A when A = B, held otherwise, with a keeper | 8 sites, 3.84 um | 19.35 um² | none; sg13g2_a21oi_1 for scale (6 transistors against 8) | 9.07 um² | 2.13 |
+| `clatchet_latn_x1` | Q = D while CK = 0, storage node s labelled | 14 sites, 6.72 um | 33.87 um² | sg13g2_dllrq_1 (also has a reset) | 29.03 um² | 1.17 |
 | `clatchet_tap` | ties only | 1 site, 0.48 um | 2.42 um² | sg13g2_fill_1 (the kit has no tap cell) | 1.81 um² | 1.33 |
 | `clatchet_fill_x1` | ring only | 1 site, 0.48 um | 2.42 um² | sg13g2_fill_1 | 1.81 um² | 1.33 |
 | `clatchet_fill_x4` | decoupling capacitor | 4 sites, 1.92 um | 9.68 um² | sg13g2_decap_4 | 7.26 um² | 1.33 |
 | `clatchet_fill_x16` | decoupling capacitor, inner ties | 16 sites, 7.68 um | 38.71 um² | sg13g2_decap_8 | 12.70 um² | 3.05 |
 
-Widths and areas are the `figures:` line of `signoff run` in `.ci/run` on the commit that added `clatchet_celem_x1`; the kit's areas are those of its typical Liberty, `sg13g2_stdcell_typ_1p20V_25C.lib`. The ratio of 1.33 for a cell of the kit's width is the row height, 5.04 um against the kit's 3.78 um, which the rings take. Each tie cell holds its internal node with a diode-connected device of a transmission-gate slice whose gates are both on that node, and drives its output through an inverter's device from the rail, so no gate of a block meets a rail. The C-element's keeper is an inverter of the kit's narrowest finger (0.15 um NMOS), which the 0.74 um stack overrides; its `logic` runs from its own vectors in `signoff/clatchet.toml` through every hold and change. The plain latch of Release 1 is not drawn yet (`signoff/pending`).
+Widths and areas are the `figures:` line of `signoff run` in `.ci/run` on the commit that added `clatchet_latn_x1`; the kit's areas are those of its typical Liberty, `sg13g2_stdcell_typ_1p20V_25C.lib`. The ratio of 1.33 for a cell of the kit's width is the row height, 5.04 um against the kit's 3.78 um, which the rings take. Each tie cell holds its internal node with a diode-connected device of a transmission-gate slice whose gates are both on that node, and drives its output through an inverter's device from the rail, so no gate of a block meets a rail. The C-element's keeper is an inverter of the kit's narrowest finger (0.15 um NMOS), which the 0.74 um stack overrides; its `logic` runs from its own vectors in `signoff/clatchet.toml` through every hold and change. The plain latch passes D to its storage node s through a transmission gate while CK is low and holds s with a clocked inverter while CK is high; s is labelled in the layout and named in the CDL, so the extracted netlist keeps it for benches. Being wider than 5 um, the latch closes its rings once inside with a ring tie. Its `logic` also runs from its own vectors, and the fault `latch_d_ck_swapped` (a patch to the generator's pins and the CDL alike, so LVS still matches) must fail `logic`.
 
 The two wide fills are decoupling fills. Each holds NMOS gate capacitors on VDD and PMOS gate capacitors on VSS, with every source and drain tied to its ring, and keeps them in the least-area build. The capacitance and leakage come from `make fillcap`, an ngspice run on the extracted netlist at typ_1p20V_25C (AC at 1 MHz for the capacitance, operating point for the leakage). The hand value is the channel area under the gates times the kit's oxide capacitance, with the model's lateral diffusion taken off the drawn length, and `make fillcap` fails when the two differ by more than 40 %.
 
