@@ -1,10 +1,11 @@
 # Row cells as drawn
 
+import klayout.db as db
 import pytest
 
 from clatchet import template as t
 from clatchet.cells import CELLS, CellError, draw, find_landing
-from clatchet.drawing import Drawing
+from clatchet.drawing import Drawing, dbu
 from clatchet.ring import draw_ring
 
 ROW_LAYERS = {"Activ", "GatPoly", "Cont", "Metal1", "pSD", "NWell", "prBoundary"}
@@ -75,3 +76,59 @@ def test_slices_of_one_cell_keep_their_nets_apart():
     drawing = draw("clatchet_buf_x2")
     nets = {net for _, _, net in drawing.shapes if net}
     assert {"A", "Y", "n1", "VDD", "VSS"} == nets
+
+
+# Keep the ring closures of a wide cell of slices within the inner-contact pitch
+def latch_without(kind):
+    spec = dict(CELLS["clatchet_latn_x1"])
+    spec["slices"] = [entry for entry in spec["slices"] if entry[0] != kind]
+    return spec
+
+
+def test_wide_cell_without_a_ring_tie_fails(monkeypatch):
+    monkeypatch.setitem(CELLS, "clatchet_latn_x1", latch_without("ring_tie"))
+    with pytest.raises(CellError, match="more than the 5.0 um that the inner strips allow; add a ring tie"):
+        draw("clatchet_latn_x1")
+
+
+def test_ring_tie_keeps_the_latch_within_the_pitch():
+    drawing = draw("clatchet_latn_x1")
+    assert drawing.width > t.INNER_CONTACT_PITCH
+    assert not [shape for shape in drawing.shapes if shape[0] == "Cont" and
+                t.INNER_PTAP_TOP - t.STRIP_WIDTH - 1e-6 <= shape[1][1] < t.INNER_PTAP_TOP]
+
+
+@pytest.mark.parametrize("extra, fails", [(0.0, False), (t.GRID, True)])
+def test_closure_gap_just_past_the_pitch(extra, fails):
+    from clatchet.cells import check_ring_ties
+    from clatchet.primitives.slice import Column
+    width = 2 * t.INNER_CONTACT_PITCH + t.CLOSURE_WIDTH
+    tie = Column("closure", x=t.CLOSURE_WIDTH / 2 + t.INNER_CONTACT_PITCH + extra)
+    if fails:
+        with pytest.raises(CellError, match="add a ring tie"):
+            check_ring_ties([tie], width)
+    else:
+        check_ring_ties([tie], width)
+
+
+def test_storage_node_is_labelled_but_no_pin():
+    drawing = draw("clatchet_latn_x1")
+    assert [net for net, _, _ in drawing.node_labels] == ["s"]
+    assert "s" not in drawing.pins()
+    net, x, y = drawing.node_labels[0]
+    point = db.Region(db.Box(dbu(x) - 1, dbu(y) - 1, dbu(x) + 1, dbu(y) + 1))
+    assert not (point & drawing.region("Metal1", net="s")).is_empty()
+
+
+def test_node_without_metal_fails():
+    from clatchet.cells import label_node
+    with pytest.raises(CellError, match="node 'z' has no Metal1 to label"):
+        label_node(draw("clatchet_latn_x1"), "z")
+
+
+def test_rail_on_a_poly_joined_pin_fails(monkeypatch):
+    spec = dict(CELLS["clatchet_celem_x1"])
+    spec["slices"] = [spec["slices"][0][:2] + ({"A": "A", "B": "B", "Y": "VSS"},)] + spec["slices"][1:]
+    monkeypatch.setitem(CELLS, "clatchet_celem_x1", spec)
+    with pytest.raises(CellError, match="pin Y of c_element cannot be on VSS, its join is GatPoly"):
+        draw("clatchet_celem_x1")
