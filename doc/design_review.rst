@@ -56,9 +56,14 @@ table names that part and its row in ``signoff/pending``.
      - high
      - The inner strips carry a contact with a Metal1 pad at least every
        5 um. ``clatchet_fill_x16`` (7.68 um) has inner-strip contacts and
-       straps to the rails at x = 4.08 um.
-     - ``signoff run``, ``drc`` on ``clatchet_fill_x16``. Each wider cell
-       will be checked by its own ``drc`` when it is built.
+       straps to the rails at x = 4.08 um. A cell of slices closes its rings
+       inside with ring tie slices instead, and its generator refuses a row
+       whose closures lie more than 5 um apart; ``clatchet_latn_x1``
+       (6.72 um) has one ring tie.
+     - ``signoff run``, ``drc`` on ``clatchet_fill_x16`` and
+       ``clatchet_latn_x1``; ``tests/test_cells.py`` fails the latch without
+       its ring tie and a closure gap one grid step past 5 um. Each wider
+       cell will be checked by its own ``drc`` when it is built.
    * - R4, clock mux specified as combinational
      - After S changes to 1 with CK1 at 1 and no clock edge, the clean mux
        still holds Y at 0 while a combinational model gives 1. The clean cell

@@ -90,11 +90,11 @@ The primitives are drawn with `klayout.db` from the rule values in `clatchet/tem
 
 | Folder | Contents |
 |---|---|
-| `clatchet/` | template, primitives (a module each), ring, cells, LEF writer, PCell library, capacity measure, wiring check, fill capacitance |
+| `clatchet/` | template, primitives (a module each), ring, cells, LEF writer, PCell library, capacity measure, wiring check, fill capacitance, least-area rule read |
 | `klayout/` | the macro that registers the PCell library |
 | `cells/` | hand-written CDL netlists, Verilog function templates and the DNU latch's wiring plan |
 | `lef/`, `verilog/` | generated views, committed with their generator named |
 | `signoff/` | `clatchet.toml`, the locked limits and `pending` |
-| `tests/` | Python tests, `cases/` written by the project, `fixtures/` taken from elsewhere |
+| `tests/` | Python tests, `cases/` written by the project, `fixtures/` taken from elsewhere, `faults/` the patches that planted faults apply to a copy |
 | `doc/` | template, PDKMaster trial, design review table |
 | `scripts/` | the PDKMaster trial and the search that writes the DNU latch's wiring plan |
