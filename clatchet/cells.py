@@ -12,8 +12,8 @@ from clatchet.primitives import PRIMITIVES
 from clatchet.primitives.mos_cap_delay import Capacitor
 from clatchet.primitives.params import parse_width
 from clatchet.primitives.ring_tie import RingTie
-from clatchet.primitives.slice import draw_row, right_edge, layout
-from clatchet.ring import draw_ring, inner_contact_positions
+from clatchet.primitives.slice import RAILS, draw_row, right_edge, layout
+from clatchet.ring import closure_gaps, draw_ring, inner_contact_positions
 
 CELLS = {
     "clatchet_inv_x1": {
@@ -105,14 +105,11 @@ CELLS = {
 }
 
 # inner contact pads keep Act.b from the capacitor bands on both sides
-INNER_PAD_CLEARANCE = t.STRIP_WIDTH / 2 + t.ACT_SPACE
+INNER_PAD_CLEARANCE = t.INNER_PAD_CLEARANCE
 
 
 class CellError(ValueError):
     pass
-
-
-RAIL_NETS = ("VDD", "VSS")
 
 
 class Instance:
@@ -130,14 +127,14 @@ class Instance:
             if pin not in item.pins:
                 raise CellError(f"{name}: {item.name} has no pin {pin!r}")
         for pin, net in self.nets.items():
-            if net in RAIL_NETS and dict(item.joins).get(pin, "").startswith("poly"):
+            if net in RAILS and dict(item.joins).get(pin, "").startswith("poly"):
                 raise CellError(f"{name}: pin {pin} of {item.name} cannot be on {net}, its join is GatPoly")
 
     def __getattr__(self, attribute):
         return getattr(self.item, attribute)
 
     def net(self, net):
-        if net is None or net in RAIL_NETS:
+        if net is None or net in RAILS:
             return net
         return self.nets.get(net, f"{self.instance}.{net}")
 
@@ -291,12 +288,12 @@ def draw_slices(slices, sites=None, natural=None, solid=False, inner_contacts=No
 def check_ring_ties(placed, width):
     """Closures of both rings, at the cell's edges and at its ring ties, lie at most the inner-contact pitch
     apart, so every inner strip stays within the latch-up reach of a contact (LU.d, LU.d1)."""
-    positions = [t.CLOSURE_WIDTH / 2] + [column.x for column in placed if column.kind == "closure"]
-    positions.append(width - t.CLOSURE_WIDTH / 2)
-    for left, right in zip(positions, positions[1:]):
-        if right - left > t.INNER_CONTACT_PITCH + 1e-9:
-            raise CellError(f"ring closures at x = {left:.3f} and {right:.3f} um lie {right - left:.3f} um apart, "
-                            f"more than the {t.INNER_CONTACT_PITCH} um that the inner strips allow; add a ring tie")
+    positions = [("the left ring closure", t.CLOSURE_WIDTH / 2)]
+    positions += [(f"the ring tie at x = {column.x:.3f} um", column.x) for column in placed if column.kind == "closure"]
+    positions.append(("the right ring closure", width - t.CLOSURE_WIDTH / 2))
+    errors = closure_gaps(positions)
+    if errors:
+        raise CellError("; ".join(errors) + "; add a ring tie")
 
 
 def label_node(drawing, net):

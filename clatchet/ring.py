@@ -20,6 +20,16 @@ def inner_contact_positions(width):
     return positions
 
 
+def closure_gaps(positions):
+    """Faults for consecutive ring closures, given as (name, x) from left to right, beyond the pitch."""
+    errors = []
+    for (first, x1), (second, x2) in zip(positions, positions[1:]):
+        if x2 - x1 > t.INNER_CONTACT_PITCH + 1e-9:
+            errors.append(f"{first} and {second} are {x2 - x1:.3f} um apart, "
+                          f"above the {t.INNER_CONTACT_PITCH} um that the inner strips allow")
+    return errors
+
+
 def draw_ring(drawing, width, solid=False, inner_contacts=None):
     """Draw both rings, rails and wells over a cell of the given width.
 

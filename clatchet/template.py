@@ -74,8 +74,8 @@ CLOSURE_PSD_INSIDE = CLOSURE_WIDTH + PSD_PACT_PWELL         # 0.18
 CLOSURE_PSD_OUTSIDE = PSD_WIDTH - CLOSURE_PSD_INSIDE        # 0.13
 SIDE_NWELL = NW_TIE_ENCLOSURE                               # 0.24
 INNER_CLOSURE_CLEARANCE = PSD_WIDTH / 2 + PSD_TO_NACT_PWELL # 0.335 closure centre to NMOS Activ
-RING_TIE_CLEARANCE = max(INNER_CLOSURE_CLEARANCE, STRIP_WIDTH / 2 + ACT_SPACE)  # 0.36 ring tie centre to Activ, Act.b
-                                                            # from a strap's contact pad
+INNER_PAD_CLEARANCE = STRIP_WIDTH / 2 + ACT_SPACE          # 0.36 inner contact pad centre to Activ, Act.b
+RING_TIE_CLEARANCE = max(INNER_CLOSURE_CLEARANCE, INNER_PAD_CLEARANCE)  # 0.36 ring tie centre to Activ
 
 # Device bands and the gate heads between each band and its inner strip
 HEAD_SIZE = CONT_SIZE + 2 * CONT_POLY_ENCLOSURE             # 0.30

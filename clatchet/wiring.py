@@ -17,6 +17,7 @@ from clatchet.drawing import dbu
 from clatchet.primitives import PRIMITIVES, ParameterError
 from clatchet.primitives.ring_tie import RingTie
 from clatchet.primitives.slice import layout
+from clatchet.ring import closure_gaps
 
 RING_TIE = "ring_tie"
 KINDS = sorted(PRIMITIVES) + [RING_TIE]
@@ -809,16 +810,6 @@ def check_ring_ties(plan, measured):
     if len(measured) != len(plan.order):
         return ["the row cannot be measured for its ring ties while an element is unknown"]
     return closure_gaps(closure_positions(plan))
-
-
-def closure_gaps(positions):
-    """Faults for consecutive ring closures, given as (name, x) from left to right, beyond the pitch."""
-    errors = []
-    for (first, x1), (second, x2) in zip(positions, positions[1:]):
-        if x2 - x1 > t.INNER_CONTACT_PITCH + 1e-9:
-            errors.append(f"{first} and {second} are {x2 - x1:.3f} um apart, "
-                          f"above the {t.INNER_CONTACT_PITCH} um that the inner strips allow")
-    return errors
 
 
 def verify(path):

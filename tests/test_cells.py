@@ -87,7 +87,7 @@ def latch_without(kind):
 
 def test_wide_cell_without_a_ring_tie_fails(monkeypatch):
     monkeypatch.setitem(CELLS, "clatchet_latn_x1", latch_without("ring_tie"))
-    with pytest.raises(CellError, match="more than the 5.0 um that the inner strips allow; add a ring tie"):
+    with pytest.raises(CellError, match="above the 5.0 um that the inner strips allow; add a ring tie"):
         draw("clatchet_latn_x1")
 
 

@@ -11,7 +11,8 @@ from clatchet import template as t
 from clatchet import wiring
 from clatchet.cells import required_width
 from clatchet.drawing import Drawing
-from clatchet.wiring import (DEFAULT_PLAN, KIT_LATCH_AREA, Finger, Measured, Plan, WiringError, check, closure_gaps,
+from clatchet.ring import closure_gaps
+from clatchet.wiring import (DEFAULT_PLAN, KIT_LATCH_AREA, Finger, Measured, Plan, WiringError, check,
                              describe, estimate, field_reach, load, measure, parse, row_slices, share_fault,
                              stub_fault, verify)
 
