@@ -35,9 +35,12 @@ extract: gds
 fillcap:
 	$(PYTHON) -m clatchet.fillcap
 
-# copy the views just built over the committed ones
-views: lef verilog
+# copy the views just built over the committed ones; the Verilog delays are
+# read from the committed typical Liberty, so it is copied first
+views: lef lib
 	cp build/lef/*.lef lef/
+	cp build/lib/*.lib lib/
+	$(MAKE) --no-print-directory verilog
 	cp build/verilog/*.v verilog/
 
 # one cell at another width, for the least-area proof; its LEF follows so that
@@ -46,8 +49,9 @@ narrow:
 	$(PYTHON) -m clatchet.build gds --out build/gds --cell $(CELL) --sites $(SITES)
 	$(PYTHON) -m clatchet.build lef --out lef --cell $(CELL) --sites $(SITES)
 
+# Liberty of both corners from the extracted netlists, into build/lib
 lib:
-	@echo "lib: the characteriser is not built yet (signoff/pending, plan:view:liberty)"
+	$(PYTHON) -m clatchet.characterise --out build/lib
 
 block:
 	@echo "block: the routed block is not built yet (signoff/pending, plan:block:micropipeline)"

@@ -19,11 +19,13 @@ CELLS = {
     "clatchet_inv_x1": {
         "slices": [("inverter", {"W": "0.74u", "nf": "1", "drive": "1"})],
         "ports": ["A", "Y", "VDD", "VSS"],
+        "outputs": ["Y"],
         "function": "inverter",
     },
     "clatchet_inv_x4": {
         "slices": [("inverter", {"W": "0.74u", "nf": "1", "drive": "4"})],
         "ports": ["A", "Y", "VDD", "VSS"],
+        "outputs": ["Y"],
         "function": "inverter",
     },
     "clatchet_buf_x2": {
@@ -32,6 +34,7 @@ CELLS = {
                    ("inverter", {"W": "0.74u", "nf": "1", "drive": "2"}, {"A": "n1", "Y": "Y"})],
         "wires": {"n1": "m1:2"},
         "ports": ["A", "Y", "VDD", "VSS"],
+        "outputs": ["Y"],
         "function": "buffer",
     },
     "clatchet_tiehi": {
@@ -42,6 +45,7 @@ CELLS = {
                    ("inverter", {"W": "0.74u", "nf": "1", "drive": "1"}, {"A": "n1", "Y": "H"})],
         "wires": {"n1": "m1:9"},
         "ports": ["H", "VDD", "VSS"],
+        "outputs": ["H"],
         "function": "tie high",
     },
     "clatchet_tielo": {
@@ -52,6 +56,7 @@ CELLS = {
                    ("inverter", {"W": "0.74u", "nf": "1", "drive": "1"}, {"A": "n1", "Y": "L"})],
         "wires": {"n1": "m1:2"},
         "ports": ["L", "VDD", "VSS"],
+        "outputs": ["L"],
         "function": "tie low",
     },
     "clatchet_celem_x1": {
@@ -63,6 +68,7 @@ CELLS = {
                    ("inverter", {"W": "0.74u", "nf": "1", "drive": "1"}, {"A": "s", "Y": "Y"})],
         "wires": {"s": "m1:2", "Y": "m1:9", "B": "m1:10"},
         "ports": ["A", "B", "Y", "VDD", "VSS"],
+        "outputs": ["Y"],
         "function": "C-element",
     },
     "clatchet_latn_x1": {
@@ -79,6 +85,7 @@ CELLS = {
         "wires": {"CK": "m1:2", "ckb": "m1:9", "s": "poly:middle", "sb": "m1:1"},
         "nodes": ["s"],
         "ports": ["D", "CK", "Q", "VDD", "VSS"],
+        "outputs": ["Q"],
         "function": "latch",
     },
     "clatchet_tap": {

@@ -9,6 +9,8 @@ module clatchet_inv_x4 (A, Y);
   not (Y, A);
 
   specify
+    // lib/clatchet_typ_1p20V_25C.lib, input slew 0.3294 ns, load 0.2592 pF
+    (A => Y) = (0.3316, 0.2995);
   endspecify
 endmodule
 `endcelldefine

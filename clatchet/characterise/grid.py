@@ -1,0 +1,51 @@
+# Characterisation grid and thresholds
+
+# Liberty thresholds, as the kit's own libraries give them
+DELAY_THRESHOLD = 0.5
+SLEW_LOW = 0.2
+SLEW_HIGH = 0.8
+
+# Input slews (20 % to 80 %) in ns, five of the kit's seven index points
+SLEWS = (0.0186, 0.0966, 0.3294, 1.263, 2.5074)
+
+# Loads of a one-drive output in pF, five of the kit's seven; the kit scales all
+# but the first point with the drive, and so do these
+FIRST_LOAD = 0.001
+LOADS_PER_DRIVE = (0.0234, 0.0648, 0.18, 0.3)
+
+# Largest time step in ns. The kit's PSP models run at this cap through an
+# edge, so it sets the delay error. Halving it moves no delay or slew of the
+# two fastest input slews by more than 0.2 ps, which a test keeps.
+STEP = 0.001
+
+# Time before the first edge, and time after each input ramp for the output to
+# settle, in ns
+LEAD = 0.5
+SETTLE = 10.0
+
+# Leakage is read this long before an edge starts, clear of the current that
+# the next ramp draws at its first step
+QUIET = 0.25
+
+# Grid point (input slew, load) of the pin capacitance and of the Verilog
+# specify delays, as indices into the tables
+CAPACITANCE_POINT = (2, 0)
+SPECIFY_POINT = (2, 2)
+
+# Index grid of the two grid axes
+TABLE_SIZE = 5
+
+
+def loads(drive):
+    """The load index of an output of the given drive, in pF."""
+    return (FIRST_LOAD,) + tuple(round(load * drive, 6) for load in LOADS_PER_DRIVE)
+
+
+def ramp(slew):
+    """Time of the whole straight input ramp, 0 % to 100 %, for a 20 % to 80 % slew."""
+    return slew / (SLEW_HIGH - SLEW_LOW)
+
+
+def window(slew):
+    """Time from the start of one input edge to the start of the next, in ns."""
+    return ramp(slew) + SETTLE
