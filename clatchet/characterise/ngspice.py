@@ -8,6 +8,7 @@ import subprocess
 KIT = "ihp-sg13g2"
 NUMBER = re.compile(r"^[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?$")
 RESULT = re.compile(r"^clatchet\b(.*)$")
+ANALYSIS = re.compile(r"^Doing analysis at TEMP = ([-+0-9.eE]+) and TNOM", re.MULTILINE)
 FAULT = re.compile(r"\berror\b|\bfatal\b|\bfailed\b|abort|interrupted|timestep too small|singular matrix|"
                    r"no such|not found|could not", re.IGNORECASE)
 
@@ -65,11 +66,15 @@ def run(deck):
     return result.stdout
 
 
-def read(text, names, deck):
-    """The named results of a deck's output; any fault, gap or stray result stops the run."""
+def read(text, names, deck, temperature):
+    """The named results of a deck's output; any fault, gap, stray result or other temperature stops the run."""
     for line in text.splitlines():
         if FAULT.search(line):
             raise SimulationError(f"{deck}: ngspice reports: {line.strip()}")
+    temperatures = {float(match) for match in ANALYSIS.findall(text)}
+    if temperatures != {float(temperature)}:
+        raise SimulationError(f"{deck}: ngspice ran at {sorted(temperatures) or 'no stated temperature'}, "
+                              f"not {temperature:g} C")
     values = {}
     for line in text.splitlines():
         match = RESULT.match(line.strip())

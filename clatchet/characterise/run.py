@@ -83,7 +83,7 @@ def simulate(numbered):
     started = time.monotonic()
     try:
         ngspice.write(job.deck, job.text)
-        values = ngspice.read(ngspice.run(job.deck), job.names, job.deck)
+        values = ngspice.read(ngspice.run(job.deck), job.names, job.deck, job.corner.temperature)
     except ngspice.SimulationError as error:
         return index, None, str(error), time.monotonic() - started
     return index, values, None, time.monotonic() - started
