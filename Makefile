@@ -50,12 +50,14 @@ narrow:
 	$(PYTHON) -m clatchet.build lef --out lef --cell $(CELL) --sites $(SITES)
 
 # Liberty of both corners from the extracted netlists, into build/lib
+LIB ?= build/lib
 lib:
-	$(PYTHON) -m clatchet.characterise --out build/lib
+	$(PYTHON) -m clatchet.characterise --out $(LIB)
 
 block:
 	@echo "block: the routed block is not built yet (signoff/pending, plan:block:micropipeline)"
 
+# the characteriser's tests simulate the extracted netlists
 pytest: venv
 	$(PYTHON) -m pytest -q tests
 
@@ -72,8 +74,8 @@ STAGE = stage() { name=$$1; shift; start=$$(date +%s); status=0; "$$@" || status
 
 test: venv
 	@$(STAGE); set -e; \
-	stage "python tests" $(MAKE) --no-print-directory pytest; \
 	stage "layout, LEF, extraction" $(MAKE) --no-print-directory all; \
+	stage "python tests" $(MAKE) --no-print-directory pytest; \
 	stage "characterisation" $(MAKE) --no-print-directory fillcap lib; \
 	stage "routed block" $(MAKE) --no-print-directory block; \
 	stage "signoff run" $(MAKE) --no-print-directory signoff; \

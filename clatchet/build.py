@@ -75,7 +75,7 @@ def build_verilog(out, names, source_folder="cells", typical=specify.TYPICAL):
         path = os.path.join(out, f"{name}.v")
         try:
             text = verilog_text(name, source_folder, table)
-        except specify.SpecifyError as error:
+        except (specify.SpecifyError, liberty.LibertyError) as error:
             raise SystemExit(f"error: {name}: {error}")
         with open(path, "w") as handle:
             handle.write(text)

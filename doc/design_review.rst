@@ -141,10 +141,12 @@ table names that part and its row in ``signoff/pending``.
      - medium
      - Every copy in a deck has its own supply, input source and load, and
        charge is measured on the sources of that copy only.
-     - The characteriser is not built yet. It will carry a test whose five
-       copies share one load and expect five equal energies, and ``arcs`` in
-       ``signoff run``. The rows in ``signoff/pending`` are
-       ``clatchet:liberty`` and ``clatchet:arcs``.
+     - ``tests/test_characterise_sim.py``: five copies of
+       ``clatchet_inv_x1`` with one load value give five equal energies,
+       delays and input capacitances, and the same deck with every copy on
+       one supply shows five times the charge. The fault
+       ``characterise_shared_supply`` plants the shared supply in the
+       characteriser, and ``arcs`` in ``signoff run`` must catch it.
    * - R10, pending rows for unbuilt parts
      - signoff refuses a ``clatchet:`` row under which nothing fails, so an
        unbuilt cell or fault cannot be listed there. The locked rows of

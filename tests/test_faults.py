@@ -50,3 +50,34 @@ def test_patch_swaps_d_and_ck_in_the_generator_and_the_cdl_alike(root, tmp_path)
     text = (copy / "clatchet" / "cells.py").read_text()
     assert '{"A": "D", "Y": "ckb"}' in text and '"CK": "D", "CKB": "ckb"' in text
     assert '{"A": "CK", "B": "s", "EN": "ckb", "ENB": "D"}' in text
+
+
+# Characteriser on one shared supply
+
+SHARED = os.path.join("tests", "faults", "characterise_shared_supply.patch")
+
+
+def test_shared_supply_patch_says_it_is_a_test_bug(root):
+    with open(os.path.join(root, SHARED)) as handle:
+        assert handle.readline().startswith("This is a deliberate test bug")
+
+
+def test_shared_supply_entry_rewrites_the_liberty_and_expects_arcs(root):
+    with open(os.path.join(root, "signoff", "clatchet.toml"), "rb") as handle:
+        faults = {fault["name"]: fault for fault in tomllib.load(handle)["fault"]}
+    assert faults["characterise_shared_supply"] == {"name": "characterise_shared_supply", "patch": SHARED,
+                                                    "build": "make lib LIB=lib", "fails": "arcs"}
+
+
+def test_shared_supply_patch_puts_every_copy_on_the_first_source(root, tmp_path):
+    if shutil.which("patch") is None:
+        pytest.fail("the patch tool is not installed")
+    path = os.path.join("clatchet", "characterise", "decks.py")
+    os.makedirs(tmp_path / os.path.dirname(path))
+    shutil.copy(os.path.join(root, path), tmp_path / path)
+    with open(os.path.join(root, SHARED)) as handle:
+        result = subprocess.run(["patch", "-p1", "-d", str(tmp_path)], stdin=handle, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    text = (tmp_path / path).read_text()
+    assert 'nodes["VDD"] = "vdd0"' in text
+    assert "integ i(Vvdd0)" in text and "integ i(Vvdd{copy})" not in text

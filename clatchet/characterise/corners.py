@@ -37,14 +37,20 @@ def read(path=LIMITS):
             limits = tomllib.load(handle)
         except tomllib.TOMLDecodeError as error:
             raise CornerError(f"{path}: {error}")
+    entries = limits.get("corner", [])
+    if not isinstance(entries, list) or not all(isinstance(entry, dict) for entry in entries):
+        raise CornerError(f"{path}: corner must be an array of tables ([[corner]])")
     corners = []
-    for entry in limits.get("corner", []):
+    for entry in entries:
         name = entry.get("name")
         missing = [key for key in ("name", "process", "vdd", "temp") if key not in entry]
         if missing:
             raise CornerError(f"{path}: corner {name or '(unnamed)'} has no {', '.join(missing)}")
         if entry["process"] not in MOS_SECTIONS:
             raise CornerError(f"{path}: corner {name} has the unknown process {entry['process']!r}")
+        for key in ("vdd", "temp"):
+            if isinstance(entry[key], bool) or not isinstance(entry[key], (int, float)):
+                raise CornerError(f"{path}: corner {name} has the {key} {entry[key]!r}, which is no number")
         corners.append(Corner(name, entry["process"], float(entry["vdd"]), float(entry["temp"])))
     if not corners:
         raise CornerError(f"{path} defines no corner")

@@ -224,7 +224,15 @@ def parse(text):
 
 
 def numbers(values):
-    return [float(value) for value in ",".join(values).split(",") if value.strip()]
+    found = []
+    for value in ",".join(values).split(","):
+        if not value.strip():
+            continue
+        try:
+            found.append(float(value))
+        except ValueError:
+            raise LibertyError(f"{value.strip()!r} is no number")
+    return found
 
 
 def read_table(group):

@@ -4,6 +4,7 @@ import os
 import re
 import shutil
 import subprocess
+import threading
 
 KIT = "ihp-sg13g2"
 NUMBER = re.compile(r"^[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?$")
@@ -50,20 +51,57 @@ def write(deck, text):
         handle.write(text)
 
 
-def run(deck):
+class Processes:
+    """The ngspice runs under way, so that a failed run can end them all."""
+
+    def __init__(self):
+        self.lock = threading.Lock()
+        self.running = set()
+        self.stopped = False
+
+    def start(self, command, **options):
+        with self.lock:
+            if self.stopped:
+                return None
+            process = subprocess.Popen(command, **options)
+            self.running.add(process)
+            return process
+
+    def finish(self, process):
+        with self.lock:
+            self.running.discard(process)
+
+    def stop(self):
+        with self.lock:
+            self.stopped = True
+            running = list(self.running)
+        for process in running:
+            process.kill()
+        for process in running:
+            process.wait()
+
+
+def run(deck, processes=None):
     """Run one deck in its folder and keep the output beside it as a .log."""
     folder, base = os.path.split(deck)
     environment = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
+    processes = processes or Processes()
     try:
-        result = subprocess.run(["ngspice", "-b", base], cwd=folder, env=environment,
-                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        process = processes.start(["ngspice", "-b", base], cwd=folder, env=environment,
+                                  stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     except FileNotFoundError:
         raise SimulationError(f"{deck}: ngspice is not on the PATH")
+    if process is None:
+        raise SimulationError(f"{deck}: not run, since another deck failed")
+    try:
+        output, _ = process.communicate()
+    finally:
+        processes.finish(process)
     with open(os.path.splitext(deck)[0] + ".log", "w") as handle:
-        handle.write(result.stdout)
-    if result.returncode != 0:
-        raise SimulationError(f"{deck}: ngspice exits with {result.returncode}")
-    return result.stdout
+        handle.write(output)
+    if process.returncode != 0:
+        raise SimulationError(f"{deck}: ngspice exits with {process.returncode}")
+    return output
 
 
 def read(text, names, deck, temperature):

@@ -1,7 +1,7 @@
 # Characterisation runs
 
 import argparse
-import multiprocessing
+import concurrent.futures
 import os
 import shutil
 import sys
@@ -77,29 +77,31 @@ def plan(names, corners, extracted=EXTRACTED, runs=RUNS):
     return jobs
 
 
-def simulate(numbered):
-    """Worker: write, run and read one deck."""
-    index, job = numbered
+def simulate(job, processes):
+    """Write, run and read one deck."""
     started = time.monotonic()
-    try:
-        ngspice.write(job.deck, job.text)
-        values = ngspice.read(ngspice.run(job.deck), job.names, job.deck, job.corner.temperature)
-    except ngspice.SimulationError as error:
-        return index, None, str(error), time.monotonic() - started
-    return index, values, None, time.monotonic() - started
+    ngspice.write(job.deck, job.text)
+    values = ngspice.read(ngspice.run(job.deck, processes), job.names, job.deck, job.corner.temperature)
+    return values, time.monotonic() - started
 
 
 def run_all(jobs, workers):
-    """Results of every job; the first failure stops the run."""
+    """Results of every job; the first failure ends every run under way and stops."""
+    processes = ngspice.Processes()
     results = {}
-    total = len(jobs)
-    with multiprocessing.Pool(workers) as pool:
-        for done, (index, values, error, seconds) in enumerate(pool.imap_unordered(simulate, enumerate(jobs)), 1):
-            if error:
-                pool.terminate()
-                raise CharacteriseError(error)
-            results[index] = values
-            print(f"char  {done:4d}/{total}  {jobs[index].label}  {seconds:.1f} s", flush=True)
+    with concurrent.futures.ThreadPoolExecutor(workers) as pool:
+        futures = {pool.submit(simulate, job, processes): index for index, job in enumerate(jobs)}
+        try:
+            for done, future in enumerate(concurrent.futures.as_completed(futures), 1):
+                index = futures[future]
+                values, seconds = future.result()
+                results[index] = values
+                print(f"char  {done:4d}/{len(jobs)}  {jobs[index].label}  {seconds:.1f} s", flush=True)
+        except ngspice.SimulationError as error:
+            processes.stop()
+            for pending in futures:
+                pending.cancel()
+            raise CharacteriseError(str(error))
     return [(job, results[index]) for index, job in enumerate(jobs)]
 
 

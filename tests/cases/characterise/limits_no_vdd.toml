@@ -1,0 +1,13 @@
+# Limits file with a corner that gives no supply voltage
+kind = "cells"
+
+[[corner]]
+name = "typ_1p20V_25C"
+process = "tt"
+vdd = 1.2
+temp = 25
+
+[[corner]]
+name = "slow_1p08V_125C"
+process = "ss"
+temp = 125

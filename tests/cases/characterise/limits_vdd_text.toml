@@ -1,0 +1,8 @@
+# Limits file with a corner whose supply voltage is text
+kind = "cells"
+
+[[corner]]
+name = "typ_1p20V_25C"
+process = "tt"
+vdd = "1.2 V"
+temp = 25

@@ -38,22 +38,61 @@ make          # builds every view: GDS, LEF, Verilog and the extracted netlists
 make test     # runs the tests, builds every view and signs off
 ```
 
-`make test` is the test command, and `.ci/run` calls it. It runs the Python tests, builds every view and ends with `signoff run signoff/clatchet.toml`, printing the time of each stage and the open items of `signoff/pending`.
+`make test` is the test command, and `.ci/run` calls it. It builds every view, runs the Python tests (some of which simulate the extracted netlists), characterises the library and ends with `signoff run signoff/clatchet.toml`, printing the time of each stage and the open items of `signoff/pending`.
 
 | Target | Result |
 |---|---|
 | `make venv` | `.venv` with the packages of `pyproject.toml` |
 | `make gds` | `build/gds/CELL.gds` from the generator |
 | `make lef` | `build/lef/`, the abstracts drawn from the generator's shapes |
-| `make verilog` | `build/verilog/`, the function models from `cells/CELL.v.in` |
+| `make verilog` | `build/verilog/`, the function models from `cells/CELL.v.in`, with specify delays from the committed typical Liberty |
 | `make extract` | `build/extracted/CELL.spice` through `signoff extract` |
 | `make fillcap` | capacitance and leakage of the decoupling fills, from their extracted netlists |
-| `make views` | copies the LEF and Verilog just built over the committed `lef/` and `verilog/` |
+| `make lib` | `build/lib/clatchet_CORNER.lib`, the Liberty of both corners from the extracted netlists |
+| `make views` | runs `make lib` and copies the LEF, Liberty and Verilog just built over the committed `lef/`, `lib/` and `verilog/` |
 | `make narrow CELL=... SITES=...` | one cell at another width, for the least-area proof |
 | `make leastarea` | after `make signoff`, compares the rules that each least-area build broke with those `tests/cases/least_area.toml` names (design review R13) |
-| `make lib`, `make block` | not built yet, see `signoff/pending` |
+| `make block` | not built yet, see `signoff/pending` |
 
-The committed `lef/` and `verilog/` must equal what the generator builds. After a change to the generator, run `make views` and commit the result.
+The committed `lef/`, `lib/` and `verilog/` must equal what the generator and the characteriser build (the Liberty within 1 %). After a change to the generator or the characteriser, run `make views` and commit the result.
+
+## Liberty
+
+`make lib` characterises every row cell except the C-element and the latch, whose sequential tables follow in the next release step. It writes `build/lib/clatchet_typ_1p20V_25C.lib` (mos_tt, 1.2 V, 25 °C) and `build/lib/clatchet_slow_1p08V_125C.lib` (mos_ss, 1.08 V, 125 °C), taking the corners from `signoff/clatchet.limits.toml`. It simulates the netlists that `signoff extract` writes, with ngspice 45, the kit's `.spiceinit` and `cornerMOSlv.lib`, one deck in a folder of its own under `build/char/CORNER/CELL/` and one worker for each core that `nproc` reports. A deck whose output holds an ngspice error, a missing or garbled result or another temperature stops the run with the deck's path, and then nothing is written.
+
+The libraries use the kit's units and thresholds (ns, pF, pW, delays at 50 %, slews from 20 % to 80 %, a straight input ramp). Each timing table is 5 by 5. The input slews are 0.0186, 0.0966, 0.3294, 1.263 and 2.5074 ns, and the loads are 1 fF and 0.0234, 0.0648, 0.18 and 0.3 pF times the drive (1 for `clatchet_inv_x1`, 2 for `clatchet_buf_x2`, 4 for `clatchet_inv_x4`), so every point is one of the kit's own index points. `max_capacitance` and `max_transition` are the last points of the index.
+
+| Figure | How it is measured |
+|---|---|
+| Delay and slew | one deck for each input slew, with every load on its own copy of the cell, the input rising and then falling; a `when` that allows several side states takes the slowest at each entry |
+| Pin capacitance | charge drawn from the copy's own input source over the whole edge, divided by the swing, at 0.3294 ns and 1 fF; `capacitance` is the greater of rise and fall |
+| Internal energy | charge drawn from the copy's own supply over the edge times VDD, less leakage and, for a rising output, the load's CV² |
+| Leakage | operating point of every input state, the power of the supply and of the input sources |
+| Time step | 1 ps at most, since halving it moves no delay or slew by more than 0.2 ps |
+
+The energy of an inverting cell is negative at some entries of `fall_power`. A rising input returns charge to VDD through the gate capacitance of the PMOS, and the falling input draws it back at the next edge, so only the sum of `rise_power` and `fall_power` is the energy of a cycle.
+
+The Verilog models carry specify delays read from the typical Liberty at an input slew of 0.3294 ns and the third load of the index (0.0648 pF times the drive), which the comment in each specify block names.
+
+### Comparison with the kit
+
+The table sets each cell beside the nearest cell of the kit's typical Liberty (`sg13g2_stdcell_typ_1p20V_25C.lib`) at the typical corner, an input slew of 0.3294 ns and the load given, which is a grid point of both libraries. Each entry reads clatchet / kit (ratio). Delay and slew are the mean of the rising and falling output, and energy is `rise_power` plus `fall_power`, without the load's CV². The table is the output of `python -m clatchet.characterise.compare` on the committed typical Liberty, which `make lib` wrote on the commit that added it, and a test keeps it equal to that output.
+
+<!-- kit comparison: python -m clatchet.characterise.compare -->
+| Cell | Kit cell | Load (pF) | Area (um²) | Delay (ns) | Slew (ns) | Input capacitance (fF) | Leakage (pW) | Energy (fJ) |
+|---|---|---|---|---|---|---|---|---|
+| `clatchet_inv_x1` | sg13g2_inv_1 | 0.0648 | 7.26 / 5.44 (1.33) | 0.318 / 0.350 (0.91) | 0.246 / 0.284 (0.87) | 3.68 / 2.87 (1.28) | 58 / 63 (0.92) | 4.03 / 3.41 (1.18) |
+| `clatchet_inv_x4` | sg13g2_inv_4 | 0.2592 | 14.52 / 10.89 (1.33) | 0.316 / 0.351 (0.90) | 0.245 / 0.285 (0.86) | 12.36 / 11.22 (1.10) | 231 / 252 (0.92) | 11.74 / 11.98 (0.98) |
+| `clatchet_buf_x2` | sg13g2_buf_2 | 0.1296 | 14.52 / 9.07 (1.60) | 0.313 / 0.331 (0.95) | 0.237 / 0.240 (0.99) | 3.71 / 2.62 (1.42) | 173 / 182 (0.95) | 20.61 / 20.22 (1.02) |
+| `clatchet_tiehi` | sg13g2_tiehi |  | 14.52 / 7.26 (2.00) |  |  |  | 178 / 58 (3.07) |  |
+| `clatchet_tielo` | sg13g2_tielo |  | 14.52 / 7.26 (2.00) |  |  |  | 233 / 58 (4.03) |  |
+| `clatchet_tap` | sg13g2_fill_1 |  | 2.42 / 1.81 (1.33) |  |  |  | 0 / 0 |  |
+| `clatchet_fill_x1` | sg13g2_fill_1 |  | 2.42 / 1.81 (1.33) |  |  |  | 0 / 0 |  |
+| `clatchet_fill_x4` | sg13g2_decap_4 |  | 9.68 / 7.26 (1.33) |  |  |  | 83 / 396 (0.21) |  |
+| `clatchet_fill_x16` | sg13g2_decap_8 |  | 38.71 / 12.70 (3.05) |  |  |  | 542 / 791 (0.68) |  |
+<!-- end of kit comparison -->
+
+The inverters and the buffer are 5 % to 10 % faster than the kit's at the same load. Their input capacitance is higher, by 10 % to 42 %, because the charge is counted over the whole edge and so holds all of the Miller charge. The tie cells leak three to four times as much as the kit's, because each holds its internal node through a diode-connected device and the inverter's off device beside it.
 
 ## Sign-off
 
@@ -90,10 +129,10 @@ The primitives are drawn with `klayout.db` from the rule values in `clatchet/tem
 
 | Folder | Contents |
 |---|---|
-| `clatchet/` | template, primitives (a module each), ring, cells, LEF writer, PCell library, capacity measure, wiring check, fill capacitance, least-area rule read |
+| `clatchet/` | template, primitives (a module each), ring, cells, LEF writer, PCell library, capacity measure, wiring check, fill capacitance, least-area rule read, and the characteriser in `clatchet/characterise/` |
 | `klayout/` | the macro that registers the PCell library |
 | `cells/` | hand-written CDL netlists, Verilog function templates and the DNU latch's wiring plan |
-| `lef/`, `verilog/` | generated views, committed with their generator named |
+| `lef/`, `lib/`, `verilog/` | generated views, committed with their generator named |
 | `signoff/` | `clatchet.toml`, the locked limits and `pending` |
 | `tests/` | Python tests, `cases/` written by the project, `fixtures/` taken from elsewhere, `faults/` the patches that planted faults apply to a copy |
 | `doc/` | template, PDKMaster trial, design review table |
