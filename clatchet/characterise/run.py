@@ -197,11 +197,16 @@ def cell_result(name, corner, jobs):
     return result
 
 
+def cores():
+    """The cores this process may run on, as nproc counts them."""
+    return len(os.sched_getaffinity(0))
+
+
 def characterise(names, corners, extracted=EXTRACTED, runs=RUNS, out=OUT, workers=None):
     """Simulate every deck, then write one Liberty file for each corner; nothing is written on a failure."""
     ngspice.kit_files()
     jobs = plan(names, corners, extracted, runs)
-    workers = workers or os.cpu_count() or 1
+    workers = workers or cores()
     print(f"char  {len(jobs)} decks of {len(names)} cells at {len(corners)} corners on {workers} workers", flush=True)
     done = run_all(jobs, workers)
 
