@@ -4,6 +4,7 @@ import glob
 import itertools
 import os
 import re
+import subprocess
 
 import pytest
 
@@ -780,3 +781,10 @@ def test_leakage_deck_has_one_copy_for_each_state():
     assert [copy for copy, _ in found["Vvdd"]] == list(range(4))
     assert names == ["leakage_0", "leakage_1", "leakage_2", "leakage_3"]
     assert "let leakage_3 = -(1.2 * i(Vvdd3) + 1.2 * i(Vin3A) + 1.2 * i(Vin3B))" in text.splitlines()
+
+
+# Worker count
+
+def test_workers_follow_the_cores_that_nproc_reports():
+    nproc = subprocess.run(["nproc"], capture_output=True, text=True, check=True).stdout.strip()
+    assert run.cores() == int(nproc)
