@@ -41,14 +41,14 @@ def build_lef(out, names, sites=None):
         print(f"lef  {name:20s} {path}")
 
 
-def verilog_text(name, source_folder, typical=None):
+def verilog_text(name, source_folder, typical=None, typical_path=specify.TYPICAL):
     source = os.path.join(source_folder, f"{name}.v.in")
     if os.path.isfile(source):
         with open(source) as handle:
             body = handle.read()
         lines = []
-        if typical is not None and "@SPECIFY@" in body and characterised(name):
-            lines = specify.block(typical, name, specify.TYPICAL)
+        if typical is not None and "@SPECIFY@" in body and library.timed(name):
+            lines = specify.block(typical, name, typical_path)
         body = body.replace("@SPECIFY@\n", "".join(line + "\n" for line in lines))
         return VERILOG_HEADER.format(source=source) + body
     # cells with no logic
@@ -56,14 +56,10 @@ def verilog_text(name, source_folder, typical=None):
             f"module {name} ();\nendmodule\n`endcelldefine\n")
 
 
-def characterised(name):
-    return bool(library.LIBRARY.get(name, {}).get("outputs")) and bool(library.inputs(name))
-
-
 def build_verilog(out, names, source_folder="cells", typical=specify.TYPICAL):
     # delays of the characterised cells come from the typical Liberty
     table = None
-    if any(characterised(name) for name in names):
+    if any(library.timed(name) for name in names):
         if not os.path.isfile(typical):
             raise SystemExit(f"error: the typical Liberty {typical} is missing; run make lib and make views")
         try:
@@ -74,7 +70,7 @@ def build_verilog(out, names, source_folder="cells", typical=specify.TYPICAL):
     for name in names:
         path = os.path.join(out, f"{name}.v")
         try:
-            text = verilog_text(name, source_folder, table)
+            text = verilog_text(name, source_folder, table, typical)
         except (specify.SpecifyError, liberty.LibertyError) as error:
             raise SystemExit(f"error: {name}: {error}")
         with open(path, "w") as handle:

@@ -4,14 +4,12 @@ import argparse
 import math
 import os
 import re
-import shutil
-import subprocess
 import sys
 
 from clatchet import template as t
 from clatchet.cells import CELLS, capacitors_of
+from clatchet.characterise import decks, ngspice
 
-KIT = "ihp-sg13g2"
 CORNER = "mos_tt"
 SUPPLY = 1.2
 TEMPERATURE = 25
@@ -43,7 +41,7 @@ LAP_PMOS = 0.025254                # um
 
 NUMBER = re.compile(r"^[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?$")
 MEASURE = re.compile(r"^fillcap\b(.*)$")
-NGSPICE_FAULT = re.compile(r"\berror\b|\bfatal\b|abort|interrupted|too small|singular", re.IGNORECASE)
+NGSPICE_FAULT = ngspice.FAULT
 MEASUREMENTS = ("leakage", "capacitance")
 ANALYSIS = re.compile(r"^Doing analysis at TEMP = ([-+0-9.eE]+) and TNOM = [-+0-9.eE]+$")
 NGSPICE_CHATTER = [re.compile(pattern) for pattern in (
@@ -87,14 +85,9 @@ def hand_capacitance(name):
 def netlist_ports(path, name, deck):
     if not os.path.isfile(path):
         raise FillcapError(f"{deck}: the extracted netlist {path} is missing; run signoff extract first")
-    with open(path) as handle:
-        for line in handle:
-            words = line.split()
-            if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == name:
-                ports = words[2:]
-                break
-        else:
-            raise FillcapError(f"{deck}: {path} holds no .subckt {name}")
+    ports = decks.subcircuit_ports(path, name)
+    if ports is None:
+        raise FillcapError(f"{deck}: {path} holds no .subckt {name}")
     if sorted(ports) != ["VDD", "VSS"]:
         raise FillcapError(f"{deck}: {name} in {path} has ports {' '.join(ports)}, not VDD and VSS")
     return ports
@@ -187,48 +180,24 @@ def overall(rows):
     return "pass" if rows and all(row["verdict"] == "pass" for row in rows.values()) else "fail"
 
 
-def spiceinit():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise FillcapError("PDK_ROOT is not set; point it at the folder that holds ihp-sg13g2")
-    path = os.path.join(root, KIT, "libs.tech", "ngspice", ".spiceinit")
-    if not os.path.isfile(path):
-        raise FillcapError(f"the kit's {path} is missing")
-    return path
-
-
 def write_deck(name, extracted, out):
     folder = os.path.join(out, name)
     deck = os.path.join(folder, f"{name}.sp")
     netlist = os.path.join(extracted, f"{name}.spice")
     ports = netlist_ports(netlist, name, deck)
-    os.makedirs(folder, exist_ok=True)
-    shutil.copyfile(spiceinit(), os.path.join(folder, ".spiceinit"))
-    with open(deck, "w") as handle:
-        handle.write(deck_text(name, os.path.relpath(netlist, folder), ports))
+    try:
+        ngspice.write(deck, deck_text(name, os.path.relpath(netlist, folder), ports))
+    except ngspice.SimulationError as error:
+        raise FillcapError(str(error))
     return deck
 
 
-def ngspice(deck):
-    """Run ngspice in the deck's own folder, keep its output beside the deck and return the exit status and output."""
-    folder, base = os.path.split(deck)
-    environment = dict(os.environ, PDK=KIT)
-    try:
-        result = subprocess.run(["ngspice", "-b", base], cwd=folder, env=environment,
-                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    except FileNotFoundError:
-        raise FillcapError(f"{deck}: ngspice is not on the PATH")
-    with open(os.path.splitext(deck)[0] + ".log", "w") as handle:
-        handle.write(result.stdout)
-    return result.returncode, result.stdout
-
-
 def run_deck(deck):
-    status, output = ngspice(deck)
-    if status != 0:
-        faults = [line.strip() for line in output.splitlines() if NGSPICE_FAULT.search(line)]
-        raise FillcapError(f"{deck}: ngspice exits with {status}: {'; '.join(faults) or 'no message'}")
-    return output
+    """Run a deck through the characteriser's runner, which keeps its output beside it."""
+    try:
+        return ngspice.run(deck)
+    except ngspice.SimulationError as error:
+        raise FillcapError(str(error))
 
 
 def measure(name, extracted=EXTRACTED, out=OUT):
@@ -294,7 +263,7 @@ def write_samples(folder, extracted=EXTRACTED, out=OUT):
         text = handle.read()
     with open(spoiled, "w") as handle:
         handle.write(text.replace("quit\n", "let spoiled = nosuchvector\nquit\n"))
-    _, faulted = ngspice(spoiled)
+    faulted = run_deck(spoiled)
     if "fillcap capacitance" not in faulted or not NGSPICE_FAULT.search(faulted):
         raise FillcapError(f"{spoiled}: the spoiled deck did not give both measurements and a fault")
 

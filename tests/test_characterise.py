@@ -26,7 +26,7 @@ def good_log():
 
 
 def characterised_cells():
-    return [name for name in library.LIBRARY if build.characterised(name)]
+    return [name for name in library.LIBRARY if library.timed(name)]
 
 
 # Reading ngspice output
@@ -506,7 +506,7 @@ def test_liberty_tables_follow_the_grid(root, corner):
                     index_1, index_2, values = liberty.read_table(group)
                     assert index_1 == list(grid.SLEWS), (name, group.kind)
                     assert index_2 == loads, (name, group.kind)
-                    assert [len(row) for row in values] == [grid.TABLE_SIZE] * grid.TABLE_SIZE
+                    assert [len(row) for row in values] == [len(grid.SLEWS)] * len(grid.SLEWS)
                     tables += 1
     assert tables == len(characterised_cells()) * 6
 
@@ -622,7 +622,7 @@ def test_specify_delays_are_the_typical_tables_at_the_point(root, name):
     assert f"input slew {grid.SLEWS[slew]:g} ns, load {grid.loads(library.drive(name))[load]:g} pF" in lines[0]
 
 
-@pytest.mark.parametrize("name", [name for name in cells.CELLS if not build.characterised(name)])
+@pytest.mark.parametrize("name", [name for name in cells.CELLS if not library.timed(name)])
 def test_cells_without_arcs_get_no_specify_lines(root, name):
     assert specify_lines(committed_verilog(root, name)) == []
     assert "@SPECIFY@" not in committed_verilog(root, name)
@@ -631,7 +631,7 @@ def test_cells_without_arcs_get_no_specify_lines(root, name):
 def test_tie_and_physical_cells_are_not_characterised():
     for name, entry in library.LIBRARY.items():
         if "physical" in entry or not library.inputs(name):
-            assert not build.characterised(name), name
+            assert not library.timed(name), name
 
 
 def test_missing_typical_liberty_stops_the_verilog(root, tmp_path, monkeypatch):

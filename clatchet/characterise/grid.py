@@ -32,9 +32,6 @@ QUIET = 0.25
 CAPACITANCE_POINT = (2, 0)
 SPECIFY_POINT = (2, 2)
 
-# Index grid of the two grid axes
-TABLE_SIZE = 5
-
 
 def loads(drive):
     """The load index of an output of the given drive, in pF."""

@@ -50,3 +50,8 @@ def area(name):
 
 def drive(name):
     return entry(name).get("drive", 1)
+
+
+def timed(name):
+    """True for a characterised cell with timing arcs, so with inputs and outputs."""
+    return name in LIBRARY and bool(outputs(name)) and bool(inputs(name))
