@@ -337,8 +337,8 @@ def test_output_rise_energy_has_the_load_charge_taken_off(fabricated):
     result = result_of(NAND, jobs_of(NAND, *fabricated),
                        supply=lambda edge, copy: loads[copy] * 1.2e-12 + 1e-14)
     arc = arc_of(result, "A")
-    rise_row = [0.012] * 5
-    fall_row = [0.01344, 0.045696, 0.105312, 0.2712, 0.444]
+    rise_row = [0.012] * 7
+    fall_row = [0.01344, 0.045696, 0.06816, 0.105312, 0.16752, 0.2712, 0.444]
     for slew in range(len(grid.SLEWS)):
         assert arc["rise_power"][slew] == pytest.approx(rise_row, abs=1e-12)
         assert arc["fall_power"][slew] == pytest.approx(fall_row, abs=1e-12)
@@ -352,8 +352,8 @@ def test_leakage_before_and_after_an_edge_is_taken_off(fabricated):
     assert grid.window(grid.SLEWS[0]) == pytest.approx(10.031)
     assert grid.window(grid.SLEWS[-1]) == pytest.approx(14.179)
     load_energies = [1.44 * load for load in grid.loads(1)]
-    assert arc["fall_power"][0] == pytest.approx([0.0359256] * 5, abs=1e-12)
-    assert arc["fall_power"][-1] == pytest.approx([0.0259704] * 5, abs=1e-12)
+    assert arc["fall_power"][0] == pytest.approx([0.0359256] * 7, abs=1e-12)
+    assert arc["fall_power"][-1] == pytest.approx([0.0259704] * 7, abs=1e-12)
     assert arc["rise_power"][0] == pytest.approx([0.0359256 - energy for energy in load_energies], abs=1e-12)
     assert arc["rise_power"][-1] == pytest.approx([0.0259704 - energy for energy in load_energies], abs=1e-12)
 
@@ -726,9 +726,9 @@ def test_transition_deck_copies_have_their_own_nodes():
                                                 nand_arc(), {"B": True}, grid.SLEWS[1], loads)
     found = elements(text)
     for kind in ("Vvdd", "Vvss", "Vin", "Vside", "X", "Cload"):
-        assert [copy for copy, _ in found[kind]] == list(range(5)), kind
-    assert len({words[0] for _, words in found["Vvdd"] + found["Vvss"]}) == 10
-    assert len({words[1] for _, words in found["Vvdd"] + found["Vvss"]}) == 10
+        assert [copy for copy, _ in found[kind]] == list(range(7)), kind
+    assert len({words[0] for _, words in found["Vvdd"] + found["Vvss"]}) == 14
+    assert len({words[1] for _, words in found["Vvdd"] + found["Vvss"]}) == 14
     assert [float(words[3].rstrip("p")) for _, words in found["Cload"]] == list(loads)
 
     # every node but ground belongs to one copy only
@@ -754,7 +754,7 @@ def test_transition_deck_copies_have_their_own_nodes():
             copy = line.split()[2].rsplit("_", 1)[1]
             for node in re.findall(r"[vi]\((\w+)\)", line):
                 assert node.endswith(copy), line
-    assert len(names) == 5 * 2 * 6
+    assert len(names) == 7 * 2 * 6
     assert timing["window"] == pytest.approx(grid.window(grid.SLEWS[1]))
 
 

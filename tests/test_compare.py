@@ -34,7 +34,7 @@ def test_inverter_figures_are_read_at_the_grid_point(root):
     _, _, rise = liberty.read_table(timing.one("cell_rise"))
     _, _, fall = liberty.read_table(timing.one("cell_fall"))
     figures = compare.figures(ours, "clatchet_inv_x1", 0.3294, 0.0648)
-    assert figures["delay"] == pytest.approx((rise[2][2] + fall[2][2]) / 2)
+    assert figures["delay"] == pytest.approx((rise[3][3] + fall[3][3]) / 2)
     assert figures["area"] == pytest.approx(7.2576)
 
 

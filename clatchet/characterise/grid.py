@@ -5,13 +5,13 @@ DELAY_THRESHOLD = 0.5
 SLEW_LOW = 0.2
 SLEW_HIGH = 0.8
 
-# Input slews (20 % to 80 %) in ns, five of the kit's seven index points
-SLEWS = (0.0186, 0.0966, 0.3294, 1.263, 2.5074)
+# Input slews (20 % to 80 %) in ns, the kit's own seven index points
+SLEWS = (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)
 
-# Loads of a one-drive output in pF, five of the kit's seven; the kit scales all
-# but the first point with the drive, and so do these
+# Loads of a one-drive output in pF, the kit's own seven index points; the kit
+# scales all but the first point with the drive, and so do these
 FIRST_LOAD = 0.001
-LOADS_PER_DRIVE = (0.0234, 0.0648, 0.18, 0.3)
+LOADS_PER_DRIVE = (0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)
 
 # Largest time step in ns. The kit's PSP models run at this cap through an
 # edge, so it sets the delay error. Halving it moves no delay or slew of the
@@ -29,8 +29,12 @@ QUIET = 0.25
 
 # Grid point (input slew, load) of the pin capacitance and of the Verilog
 # specify delays, as indices into the tables
-CAPACITANCE_POINT = (2, 0)
-SPECIFY_POINT = (2, 2)
+CAPACITANCE_POINT = (3, 0)
+SPECIFY_POINT = (3, 3)
+
+
+class GridError(ValueError):
+    pass
 
 
 def loads(drive):
@@ -46,3 +50,21 @@ def ramp(slew):
 def window(slew):
     """Time from the start of one input edge to the start of the next, in ns."""
     return ramp(slew) + SETTLE
+
+
+def whole_steps(time, step=STEP):
+    """A time in ns as a count of time steps, which must be whole.
+
+    A source corner half a step off the steps that ngspice walks along stops
+    the run with "timestep too small" (seen at 1 ps and 2 ps steps). The kit's
+    index slews give ramps of whole picoseconds.
+    """
+    count = round(time / step)
+    if abs(count * step - time) > step * 1e-6:
+        raise GridError(f"{time:.6g} ns is not a whole number of {step:g} ns time steps")
+    return count
+
+
+def on_steps(slew, step=STEP):
+    """The input slew nearest the given one whose ramp is a whole number of time steps."""
+    return round(ramp(slew) / step) * step * (SLEW_HIGH - SLEW_LOW)

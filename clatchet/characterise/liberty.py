@@ -5,6 +5,8 @@ import re
 from clatchet.characterise import grid
 
 GENERATOR = "python -m clatchet.characterise"
+DELAY_TEMPLATE = f"delay_{len(grid.SLEWS)}x{len(grid.LOADS_PER_DRIVE) + 1}"
+ENERGY_TEMPLATE = f"energy_{len(grid.SLEWS)}x{len(grid.LOADS_PER_DRIVE) + 1}"
 
 
 def number(value):
@@ -66,13 +68,13 @@ def header(corner, sources):
         f"    voltage : {number(corner.vdd)};",
         "  }",
         f"  default_operating_conditions : {corner.name};",
-        "  lu_table_template (delay_5x5) {",
+        f"  lu_table_template ({DELAY_TEMPLATE}) {{",
         "    variable_1 : input_net_transition;",
         "    variable_2 : total_output_net_capacitance;",
         f'    index_1 ("{row(slews)}");',
         f'    index_2 ("{row(loads)}");',
         "  }",
-        "  power_lut_template (energy_5x5) {",
+        f"  power_lut_template ({ENERGY_TEMPLATE}) {{",
         "    variable_1 : input_transition_time;",
         "    variable_2 : total_output_net_capacitance;",
         f'    index_1 ("{row(slews)}");',
@@ -117,12 +119,12 @@ def cell(result):
             lines += ["      timing () {", f'        related_pin : "{arc["pin"]}";',
                       f"        timing_sense : {arc['timing_sense']};", "        timing_type : combinational;"]
             for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
-                lines += table(kind, "delay_5x5", grid.SLEWS, output["loads"], arc[kind], 8)
+                lines += table(kind, DELAY_TEMPLATE, grid.SLEWS, output["loads"], arc[kind], 8)
             lines.append("      }")
         for arc in output["arcs"]:
             lines += ["      internal_power () {", f'        related_pin : "{arc["pin"]}";']
             for kind in ("rise_power", "fall_power"):
-                lines += table(kind, "energy_5x5", grid.SLEWS, output["loads"], arc[kind], 8)
+                lines += table(kind, ENERGY_TEMPLATE, grid.SLEWS, output["loads"], arc[kind], 8)
             lines.append("      }")
         lines.append("    }")
     lines.append("  }")

@@ -33,6 +33,8 @@ class Job:
 
     @property
     def label(self):
+        if "label" in self.context:
+            return self.context["label"]
         if self.kind == "leakage":
             return f"{self.corner.name} {self.cell} leakage"
         arc = self.context["arc"]
@@ -250,7 +252,7 @@ def main(argv=None):
             shutil.rmtree(options.runs)
         characterise(names, corners, options.extracted, options.runs, options.out, options.workers)
     except (CharacteriseError, ngspice.SimulationError, corner_file.CornerError, library.LibraryError,
-            logic.FunctionError) as error:
+            logic.FunctionError, grid.GridError) as error:
         print(f"char: error: {error}", file=sys.stderr)
         print("char: nothing was written", file=sys.stderr)
         return 1

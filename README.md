@@ -60,7 +60,7 @@ The committed `lef/`, `lib/` and `verilog/` must equal what the generator and th
 
 `make lib` characterises every row cell except the C-element and the latch, whose sequential tables follow in the next release step. It writes `build/lib/clatchet_typ_1p20V_25C.lib` (mos_tt, 1.2 V, 25 °C) and `build/lib/clatchet_slow_1p08V_125C.lib` (mos_ss, 1.08 V, 125 °C), taking the corners from `signoff/clatchet.limits.toml`. It simulates the netlists that `signoff extract` writes, with ngspice 45, the kit's `.spiceinit` and `cornerMOSlv.lib`, one deck in a folder of its own under `build/char/CORNER/CELL/` and one worker for each core that `nproc` reports. A deck whose output holds an ngspice error, a missing or garbled result or another temperature stops the run with the deck's path, and then nothing is written.
 
-The libraries use the kit's units and thresholds (ns, pF, pW, delays at 50 %, slews from 20 % to 80 %, a straight input ramp). Each timing table is 5 by 5. The input slews are 0.0186, 0.0966, 0.3294, 1.263 and 2.5074 ns, and the loads are 1 fF and 0.0234, 0.0648, 0.18 and 0.3 pF times the drive (1 for `clatchet_inv_x1`, 2 for `clatchet_buf_x2`, 4 for `clatchet_inv_x4`), so every point is one of the kit's own index points. `max_capacitance` and `max_transition` are the last points of the index.
+The libraries use the kit's units and thresholds (ns, pF, pW, delays at 50 %, slews from 20 % to 80 %, a straight input ramp). Every timing and power table is 7 by 7 on the kit's own index. The input slews are 0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263 and 2.5074 ns, and the loads are 1 fF and 0.0234, 0.039, 0.0648, 0.108, 0.18 and 0.3 pF times the drive (1 for `clatchet_inv_x1`, 2 for `clatchet_buf_x2`, 4 for `clatchet_inv_x4`). `max_capacitance` and `max_transition` are the last points of the index.
 
 | Figure | How it is measured |
 |---|---|
@@ -68,11 +68,26 @@ The libraries use the kit's units and thresholds (ns, pF, pW, delays at 50 %, sl
 | Pin capacitance | charge drawn from the copy's own input source over the whole edge, divided by the swing, at 0.3294 ns and 1 fF; `capacitance` is the greater of rise and fall |
 | Internal energy | charge drawn from the copy's own supply over the edge times VDD, less leakage and, for a rising output, the load's CV² |
 | Leakage | operating point of every input state, the power of the supply and of the input sources |
-| Time step | 1 ps at most, since halving it moves no delay or slew by more than 0.2 ps |
+| Time step | 1 ps at most, since halving it moves no delay or slew by more than 0.2 ps; every corner of an input ramp falls on a whole step |
 
 The energy of an inverting cell is negative at some entries of `fall_power`. A rising input returns charge to VDD through the gate capacitance of the PMOS, and the falling input draws it back at the next edge, so only the sum of `rise_power` and `fall_power` is the energy of a cycle.
 
+A ramp corner that falls between two time steps can stop ngspice with "timestep too small" at that corner, which was seen at steps of 1 ps and 2 ps. Every slew of the kit's index gives a ramp of whole picoseconds (0.0186 ns over 20 % to 80 % is a 31 ps ramp), and the deck writer refuses a ramp corner that is not on a step.
+
 The Verilog models carry specify delays read from the typical Liberty at an input slew of 0.3294 ns and the third load of the index (0.0648 pF times the drive), which the comment in each specify block names.
+
+### Readings between index points
+
+A timing tool reads a table between index points along straight lines in slew and load. `python -m clatchet.characterise.interpolation` simulates `clatchet_inv_x1`, `clatchet_inv_x4` and `clatchet_buf_x2` at both corners half-way between every pair of neighbouring index points (36 points a cell), with the characteriser's own decks, and compares each delay and transition with that reading of the committed Liberty. A reading more than 2 % from ngspice fails. Each half-way slew is moved onto a ramp of whole time steps (by 0.3 ps at most), and the table is read at the slew that was simulated. `tests/test_interpolation_sim.py` runs the same check on every point, and a test keeps the reading equal to the one OpenSTA's `report_dcalc` prints.
+
+The run of the commit that moved the tables to seven points gave these errors, as table against ngspice:
+
+| Points | Readings past 2 % | Worst |
+|---|---|---|
+| first load interval (1 fF to 0.0234 pF times the drive) | 129 of 144 | -18.4 % (`clatchet_inv_x4` `cell_rise`, slow corner, 0.9516 ns, 0.0473 pF) |
+| all other points | 93 of 720 | -2.66 % (`clatchet_inv_x4` `cell_rise`, slow corner, 1.8852 ns, 0.1248 pF) |
+
+The first load interval cannot be read by a straight line, because with a light load the output switches while the input is still ramping, and the delay then grows roughly with the square root of the load. The kit's own tables share this index and this interval. Beyond it, `clatchet_buf_x2` reads within 2 % everywhere, and the inverters miss by up to 2.66 % where slow inputs meet light loads. The same points read from the former 5 by 5 tables missed by up to 7.5 % beyond the first interval. The 88 points that miss are listed in `tests/cases/interpolation/misses.toml` and in `signoff/pending`.
 
 ### Comparison with the kit
 
