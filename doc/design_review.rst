@@ -135,9 +135,9 @@ table names that part and its row in ``signoff/pending``.
        block in ``signoff run``. The row in ``signoff/pending`` is
        ``clatchet:routed``.
    * - R9, shared supplies multiply energy and pin capacitance
-     - Five copies on one supply add five switching events and five load
-       charges into one energy entry, and a shared input source gives five
-       times the pin charge.
+     - Copies on one supply add their switching events and load charges
+       into one energy entry, and a shared input source multiplies the pin
+       charge by the number of copies.
      - medium
      - Every copy in a deck has its own supply, input source and load, and
        charge is measured on the sources of that copy only.

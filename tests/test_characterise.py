@@ -569,7 +569,7 @@ def test_garbled_liberty_fails(text, message):
 
 
 def table_text(values):
-    return ('library (x) { cell (a) { pin (Y) { timing () { cell_rise (delay_5x5) {\n'
+    return ('library (x) { cell (a) { pin (Y) { timing () { cell_rise (delay_2x2) {\n'
             '  index_1 ("0.1, 0.2");\n  index_2 ("0.01, 0.02");\n'
             f'  values ({values});\n}} }} }} }} }}\n')
 

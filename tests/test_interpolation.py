@@ -1,10 +1,11 @@
 # Table readings between index points
 
 import os
+import tomllib
 
 import pytest
 
-from clatchet.characterise import corners, decks, grid, interpolation, logic
+from clatchet.characterise import corners, decks, grid, interpolation, logic, run
 from clatchet.characterise.interpolation import InterpolationError, Point
 
 CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases", "interpolation")
@@ -18,7 +19,7 @@ PLANE = [[1 + 2 * slew + 30 * load for load in INDEX_2] for slew in INDEX_1]
 
 
 def point(simulated, read, kind="cell_rise"):
-    return Point("clatchet_inv_x4", "typ_1p20V_25C", kind, 0.25, 0.04, simulated, read)
+    return Point("clatchet_inv_x4", "typ_1p20V_25C", kind, 0.25, 0.04, simulated, read, (0, 0))
 
 
 # Straight-line reading
@@ -183,8 +184,9 @@ def test_misses_text_names_its_command_and_every_point():
     text = interpolation.misses_text([placed(1.03, (0, 0)), placed(1.0, (0, 1))], "the check")
     assert text.splitlines()[1] == "# written by the check"
     assert text.count("[[miss]]") == 1
-    assert 'point = "typ_1p20V_25C clatchet_inv_x4 slew0 load0"' in text
-    assert 'worst = "cell_rise +3.00 % at slew 0.25 ns, load 0.04 pF"' in text
+    listed = tomllib.loads(text)["miss"]
+    assert listed == [{"point": "typ_1p20V_25C clatchet_inv_x4 slew0 load0", "kind": "cell_rise",
+                       "error_percent": 3.0, "slew": 0.25, "load": 0.04}]
 
 
 # Ramp corners on time steps
@@ -213,3 +215,52 @@ def test_deck_with_a_ramp_between_steps_is_refused():
     with pytest.raises(grid.GridError, match="2.0865 ns is not a whole number of 0.001 ns time steps"):
         decks.transition_deck("clatchet_inv_x4", TYPICAL, "inv.spice", ports, arc, {}, 0.9519, grid.loads(4))
     decks.transition_deck("clatchet_inv_x4", TYPICAL, "inv.spice", ports, arc, {}, 0.9516, grid.loads(4))
+
+
+# Points from a fabricated run
+
+def fabricated_results(cell, folder):
+    """Jobs of the check with made-up results: delays and slews that name their copy and edge."""
+    ports = ["A", "Y", "VDD", "VSS"]
+    jobs = interpolation.plan(cell, TYPICAL, "netlist.spice", ports, str(folder))
+    results = []
+    for job in jobs:
+        values = {}
+        for copy in range(len(job.context["loads"])):
+            for edge, offset in (("rise", 0.0), ("fall", 0.5)):
+                label = f"{edge}_{copy}"
+                values[f"delay_{label}"] = (0.1 + offset + 0.01 * copy + 0.001 * job.context["position"]) * 1e-9
+                values[f"slew_{label}"] = (0.2 + offset + 0.01 * copy) * 1e-9
+                values[f"supply_{label}"] = -1e-14
+                values[f"input_{label}"] = -1e-15 if edge == "rise" else 1e-15
+                values[f"leak_before_{label}"] = values[f"leak_after_{label}"] = 0.0
+        results.append((job, values))
+    return jobs, results
+
+
+def test_points_map_edges_and_copies_to_their_tables(root, tmp_path):
+    path = os.path.join(root, "lib", "clatchet_typ_1p20V_25C.lib")
+    jobs, results = fabricated_results("clatchet_inv_x4", tmp_path)
+    found = interpolation.points(jobs, results, path)
+    assert len(found) == len(jobs) * len(grid.LOADS_PER_DRIVE) * 4
+    tables = interpolation.tables(path, "clatchet_inv_x4")
+    slews, loads = interpolation.slew_midpoints(), interpolation.midpoints(grid.loads(4))
+    for item in found:
+        slew_position, load_position = item.place
+        assert (item.slew, item.load) == (slews[slew_position], loads[load_position])
+
+        # an input rise gives the inverter's output fall
+        offset = 0.5 if item.kind.startswith("cell_rise") or item.kind.startswith("rise") else 0.0
+        if item.kind.startswith("cell"):
+            expected = 0.1 + offset + 0.01 * load_position + 0.001 * slew_position
+        else:
+            expected = 0.2 + offset + 0.01 * load_position
+        assert item.simulated == pytest.approx(expected), item
+        assert item.read == pytest.approx(interpolation.reading(*tables[item.kind], item.slew, item.load))
+
+
+def test_checked_cells_are_the_one_arc_cells():
+    assert [name for name in interpolation.library.LIBRARY if interpolation.checkable(name)] == \
+        ["clatchet_inv_x1", "clatchet_inv_x4", "clatchet_buf_x2"]
+    assert not interpolation.checkable("clatchet_tiehi")
+    assert not interpolation.checkable("clatchet_fill_x1")

@@ -20,13 +20,18 @@ INTERVALS = len(grid.SLEWS) - 1, len(grid.LOADS_PER_DRIVE)
 KEYS = [f"{corner.name} {cell} slew{slew} load{load}"
         for corner in CORNERS for cell in CELLS for slew in range(INTERVALS[0]) for load in range(INTERVALS[1])]
 
+# Listed points may read no further from ngspice than this beyond their listed error, in percent
+LISTED_MARGIN = 0.5
+
 with open(MISSES, "rb") as handle:
-    LISTED = {miss["point"]: miss["worst"] for miss in tomllib.load(handle)["miss"]}
+    LISTED = {miss["point"]: miss for miss in tomllib.load(handle)["miss"]}
 
 
 def marked(key):
     if key in LISTED:
-        return pytest.param(key, marks=pytest.mark.xfail(strict=True, reason=f"listed miss: {LISTED[key]}"))
+        miss = LISTED[key]
+        reason = f"listed miss: {miss['kind']} {miss['error_percent']:+.2f} %"
+        return pytest.param(key, marks=pytest.mark.xfail(strict=True, raises=AssertionError, reason=reason))
     return key
 
 
@@ -52,6 +57,13 @@ def test_every_point_gives_four_readings(checked):
 
 def test_listed_misses_are_points_that_are_checked():
     assert set(LISTED) <= set(KEYS)
+
+
+@pytest.mark.parametrize("key", sorted(LISTED))
+def test_listed_miss_grows_no_worse(checked, key):
+    furthest = interpolation.worst(checked[key])
+    print(f"listed {LISTED[key]['error_percent']:+.2f} %, now {furthest}")
+    assert abs(furthest.error) * 100 <= abs(LISTED[key]["error_percent"]) + LISTED_MARGIN
 
 
 @pytest.mark.parametrize("key", [marked(key) for key in KEYS])

@@ -68,10 +68,11 @@ def transition_deck(name, corner, netlist, ports, arc, state, slew, loads, step=
     starts = {"rise": grid.LEAD, "fall": grid.LEAD + window}
     stop = 2 * grid.LEAD + 2 * window
 
-    # every ramp corner on a time step
+    # Refuse a ramp corner between time steps
     for start in starts.values():
         for time in (start, start + ramp):
             grid.whole_steps(time, step)
+
     title = (f"{name} {arc.pin} to {arc.output}, "
              + (", ".join(f"{pin}={int(value)}" for pin, value in state.items()) or "no side input")
              + f", input slew {slew:g} ns")

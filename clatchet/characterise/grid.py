@@ -55,9 +55,9 @@ def window(slew):
 def whole_steps(time, step=STEP):
     """A time in ns as a count of time steps, which must be whole.
 
-    A source corner half a step off the steps that ngspice walks along stops
-    the run with "timestep too small" (seen at 1 ps and 2 ps steps). The kit's
-    index slews give ramps of whole picoseconds.
+    A source corner half a step off the steps that ngspice walks along can
+    stop the run with "timestep too small" at that corner. The kit's index
+    slews give ramps of whole picoseconds.
     """
     count = round(time / step)
     if abs(count * step - time) > step * 1e-6:

@@ -22,7 +22,7 @@ class InterpolationError(ValueError):
 class Point:
     """One table reading half-way between index points, beside the simulated figure."""
 
-    def __init__(self, cell, corner, kind, slew, load, simulated, read, place=(0, 0)):
+    def __init__(self, cell, corner, kind, slew, load, simulated, read, place):
         self.cell = cell
         self.corner = corner
         self.kind = kind
@@ -52,10 +52,10 @@ def bracket(index, value):
         raise InterpolationError(f"the index {list(index)} does not rise through two points or more")
     if not index[0] <= value <= index[-1]:
         raise InterpolationError(f"{value:g} lies outside the index {index[0]:g} to {index[-1]:g}")
-    for position in range(len(index) - 1):
-        if value <= index[position + 1]:
-            return position, (value - index[position]) / (index[position + 1] - index[position])
-    raise AssertionError("unreachable")
+    position = 0
+    while value > index[position + 1]:
+        position += 1
+    return position, (value - index[position]) / (index[position + 1] - index[position])
 
 
 def reading(index_1, index_2, values, slew, load):
@@ -114,20 +114,36 @@ def tables(path, cell):
 
 # Decks at the midpoints
 
-def plan(cell, corner, netlist, ports, runs):
-    """One deck for each slew midpoint, with a copy for each load midpoint."""
+def one_arc(cell):
+    """The arc and side state of a cell that has exactly one of each."""
     arcs = logic.arcs(library.inputs(cell), library.outputs(cell))
     if len(arcs) != 1 or len(arcs[0].states) != 1:
         raise InterpolationError(f"{cell} has {len(arcs)} arcs and {sum(len(arc.states) for arc in arcs)} side "
                                  "states; the check takes cells of one arc and one side state")
-    arc, state = arcs[0], arcs[0].states[0]
+    return arcs[0], arcs[0].states[0]
+
+
+def checkable(cell):
+    """True for a timed cell of one arc and one side state."""
+    if not library.timed(cell):
+        return False
+    try:
+        one_arc(cell)
+    except InterpolationError:
+        return False
+    return True
+
+
+def plan(cell, corner, netlist, ports, runs):
+    """One deck for each slew midpoint, with a copy for each load midpoint."""
+    arc, state = one_arc(cell)
     loads = midpoints(grid.loads(library.drive(cell)))
     jobs = []
     for position, slew in enumerate(slew_midpoints()):
         text, names, timing = decks.transition_deck(cell, corner, netlist, ports, arc, state, slew, loads)
         folder = os.path.join(runs, corner.name, cell, f"slew{position}")
         label = f"{corner.name} {cell} {arc.pin}->{arc.output} midpoint slew {slew:g} ns"
-        jobs.append(run.Job("transition", cell, corner, folder, text, names, arc=arc, state=0, slew=slew,
+        jobs.append(run.Job("transition", cell, corner, folder, text, names, arc=arc, state=0, input_slew=slew,
                             loads=loads, timing=timing, label=label, position=position))
     return jobs
 
@@ -142,9 +158,9 @@ def points(jobs, results, path):
             out_edge = figures[edge]["output"]
             for position, (load, copy) in enumerate(zip(job.context["loads"], figures[edge]["copies"])):
                 for kind, quantity in ((f"cell_{out_edge}", "delay"), (f"{out_edge}_transition", "slew")):
-                    found.append(Point(job.cell, job.corner.name, kind, job.context["slew"], load, copy[quantity],
-                                       reading(*read[kind], job.context["slew"], load),
-                                       (job.context["position"], position)))
+                    slew = job.context["input_slew"]
+                    found.append(Point(job.cell, job.corner.name, kind, slew, load, copy[quantity],
+                                       reading(*read[kind], slew, load), (job.context["position"], position)))
     return found
 
 
@@ -161,9 +177,8 @@ def misses_text(found, command):
     lines = [f"# Points whose straight-line table reading lies more than {LIMIT * 100:g} % from ngspice,",
              f"# written by {command}", ""]
     for point in misses(found):
-        lines += ["[[miss]]", f'point = "{point.key}"',
-                  f'worst = "{point.kind} {point.error * 100:+.2f} % at slew {point.slew:g} ns, load {point.load:g} pF"',
-                  ""]
+        lines += ["[[miss]]", f'point = "{point.key}"', f'kind = "{point.kind}"',
+                  f"error_percent = {point.error * 100:.2f}", f"slew = {point.slew:g}", f"load = {point.load:g}", ""]
     return "\n".join(lines)
 
 
@@ -203,7 +218,7 @@ def main(argv=None):
     parser.add_argument("--misses", help="write the points past the limit to this TOML file")
     options = parser.parse_args(argv)
     try:
-        cells = options.cell or [name for name in library.LIBRARY if library.timed(name)]
+        cells = options.cell or [name for name in library.LIBRARY if checkable(name)]
         corners = corner_file.select(options.corner, options.limits)
         found = check(cells, corners, options.liberty, options.extracted, options.runs, options.workers)
     except (InterpolationError, run.CharacteriseError, ngspice.SimulationError, corner_file.CornerError,
@@ -216,6 +231,11 @@ def main(argv=None):
     for point in sorted(over, key=lambda point: -abs(point.error)):
         print(f"over  {point}")
     print(f"worst {worst(found)}")
+    for label, part in (("first load interval", [point for point in found if point.place[1] == 0]),
+                        ("other points", [point for point in found if point.place[1] != 0])):
+        past = [point for point in part if point in over]
+        print(f"interp  {label}: {len(past)} of {len(part)} readings past {LIMIT * 100:g} %"
+              + (f", worst {worst(part).error * 100:+.2f} %" if part else ""))
     print(f"interp  {len(found)} readings, {len(over)} past {LIMIT * 100:g} %")
 
     # Write the points past the limit, with the command that wrote them

@@ -68,26 +68,26 @@ The libraries use the kit's units and thresholds (ns, pF, pW, delays at 50 %, sl
 | Pin capacitance | charge drawn from the copy's own input source over the whole edge, divided by the swing, at 0.3294 ns and 1 fF; `capacitance` is the greater of rise and fall |
 | Internal energy | charge drawn from the copy's own supply over the edge times VDD, less leakage and, for a rising output, the load's CV² |
 | Leakage | operating point of every input state, the power of the supply and of the input sources |
-| Time step | 1 ps at most, since halving it moves no delay or slew by more than 0.2 ps; every corner of an input ramp falls on a whole step |
+| Time step | 1 ps at most, since halving it moves no delay or slew by more than 0.2 ps, with every corner of an input ramp on a whole step |
 
 The energy of an inverting cell is negative at some entries of `fall_power`. A rising input returns charge to VDD through the gate capacitance of the PMOS, and the falling input draws it back at the next edge, so only the sum of `rise_power` and `fall_power` is the energy of a cycle.
 
-A ramp corner that falls between two time steps can stop ngspice with "timestep too small" at that corner, which was seen at steps of 1 ps and 2 ps. Every slew of the kit's index gives a ramp of whole picoseconds (0.0186 ns over 20 % to 80 % is a 31 ps ramp), and the deck writer refuses a ramp corner that is not on a step.
+A ramp corner that falls half-way between two time steps can stop ngspice with "timestep too small" at that corner. This was seen at a 1 ps step on a ramp of 1.5865 ns and at a 2 ps step on the 4.179 ns ramp of the slowest index slew, and both decks ran once their corners were moved onto the steps. Every slew of the kit's index gives a ramp of whole picoseconds (0.0186 ns over 20 % to 80 % is a 31 ps ramp), and the deck writer refuses a ramp corner that is not on a step.
 
-The Verilog models carry specify delays read from the typical Liberty at an input slew of 0.3294 ns and the third load of the index (0.0648 pF times the drive), which the comment in each specify block names.
+The Verilog models carry specify delays read from the typical Liberty at an input slew of 0.3294 ns and the fourth load of the index (0.0648 pF times the drive), which the comment in each specify block names.
 
 ### Readings between index points
 
-A timing tool reads a table between index points along straight lines in slew and load. `python -m clatchet.characterise.interpolation` simulates `clatchet_inv_x1`, `clatchet_inv_x4` and `clatchet_buf_x2` at both corners half-way between every pair of neighbouring index points (36 points a cell), with the characteriser's own decks, and compares each delay and transition with that reading of the committed Liberty. A reading more than 2 % from ngspice fails. Each half-way slew is moved onto a ramp of whole time steps (by 0.3 ps at most), and the table is read at the slew that was simulated. `tests/test_interpolation_sim.py` runs the same check on every point, and a test keeps the reading equal to the one OpenSTA's `report_dcalc` prints.
+A timing tool reads a table between index points along straight lines in slew and load. You can check that reading against ngspice with `python -m clatchet.characterise.interpolation`. It simulates `clatchet_inv_x1`, `clatchet_inv_x4` and `clatchet_buf_x2` at the centre of every square of the index (36 points a cell at each corner, half-way in both slew and load), with the characteriser's own decks, and compares each delay and transition with the reading of the committed Liberty. A reading more than 2 % from ngspice fails. Each half-way slew is moved onto a ramp of whole time steps (by 0.3 ps at most), and the table is read at the slew that was simulated. `tests/test_interpolation_sim.py` runs the same check on every point, and a test keeps the reading equal to the one that OpenSTA's `report_dcalc` prints.
 
-The run of the commit that moved the tables to seven points gave these errors, as table against ngspice:
+That command on the commit that moved the tables to seven points gave these errors, as table against ngspice:
 
 | Points | Readings past 2 % | Worst |
 |---|---|---|
 | first load interval (1 fF to 0.0234 pF times the drive) | 129 of 144 | -18.4 % (`clatchet_inv_x4` `cell_rise`, slow corner, 0.9516 ns, 0.0473 pF) |
 | all other points | 93 of 720 | -2.66 % (`clatchet_inv_x4` `cell_rise`, slow corner, 1.8852 ns, 0.1248 pF) |
 
-The first load interval cannot be read by a straight line, because with a light load the output switches while the input is still ramping, and the delay then grows roughly with the square root of the load. The kit's own tables share this index and this interval. Beyond it, `clatchet_buf_x2` reads within 2 % everywhere, and the inverters miss by up to 2.66 % where slow inputs meet light loads. The same points read from the former 5 by 5 tables missed by up to 7.5 % beyond the first interval. The 88 points that miss are listed in `tests/cases/interpolation/misses.toml` and in `signoff/pending`.
+In the first load interval the output switches while the input is still ramping, so delay and transition bend sharply with load and no straight line follows them. The worst readings there are -13.8 % for `clatchet_inv_x1`, -18.4 % for `clatchet_inv_x4` and +6.4 % for `clatchet_buf_x2`. The kit's own tables share this index and this interval. Beyond it, `clatchet_buf_x2` reads within 2 % everywhere, and the inverters miss by up to 2.66 % at input slews of 0.252 ns and more. The same command with `--liberty` on the 5 by 5 Liberty of commit 240d5e5 gave 345 readings past 2 %, and up to 7.5 % beyond the first interval. The 88 points that miss are listed in `tests/cases/interpolation/misses.toml`, and one row of `signoff/pending` stands for them.
 
 ### Comparison with the kit
 
