@@ -54,7 +54,7 @@ def transition_job(folder, name, corner, slew, loads, step=grid.STEP):
     text, names, timing = decks.transition_deck(name, corner, path, decks.subcircuit_ports(path, name), arc, {},
                                                 slew, list(loads), step=step)
     return run.Job("transition", name, corner, str(folder), text, names, arc=arc, state=0,
-                   slew=grid.SLEWS.index(slew), loads=list(loads), timing=timing)
+                   slew=grid.SLEWS.index(slew), input_slew=slew, loads=list(loads), timing=timing)
 
 
 def simulate(job, text=None):

@@ -124,8 +124,12 @@ def test_worst_of_no_point_fails():
 
 # Tables from a Liberty file
 
+def inverter_tables(path):
+    return interpolation.tables(path, ["clatchet_inv_x4"])["clatchet_inv_x4"]
+
+
 def test_tables_of_the_committed_typical_liberty(root):
-    found = interpolation.tables(os.path.join(root, "lib", "clatchet_typ_1p20V_25C.lib"), "clatchet_inv_x4")
+    found = inverter_tables(os.path.join(root, "lib", "clatchet_typ_1p20V_25C.lib"))
     assert sorted(found) == sorted(interpolation.KINDS)
     for index_1, index_2, values in found.values():
         assert index_1 == list(grid.SLEWS)
@@ -134,7 +138,7 @@ def test_tables_of_the_committed_typical_liberty(root):
 
 
 def test_good_case_reads():
-    found = interpolation.tables(os.path.join(CASES, "good.lib"), "clatchet_inv_x4")
+    found = inverter_tables(os.path.join(CASES, "good.lib"))
     index_1, index_2, values = found["cell_rise"]
     assert (index_1, index_2) == (INDEX_1, INDEX_2)
     assert interpolation.reading(index_1, index_2, values, 0.2, 0.015) == pytest.approx(1 + 2 * 0.2 + 30 * 0.015)
@@ -148,13 +152,13 @@ def test_good_case_reads():
 ])
 def test_spoiled_liberty_fails(case, message):
     with pytest.raises(InterpolationError, match=message) as caught:
-        interpolation.tables(os.path.join(CASES, case), "clatchet_inv_x4")
+        inverter_tables(os.path.join(CASES, case))
     assert case in str(caught.value)
 
 
 def test_missing_liberty_fails(tmp_path):
     with pytest.raises(InterpolationError, match="cannot be read"):
-        interpolation.tables(str(tmp_path / "none.lib"), "clatchet_inv_x4")
+        inverter_tables(str(tmp_path / "none.lib"))
 
 
 def test_cell_without_one_arc_is_refused():
@@ -241,9 +245,9 @@ def fabricated_results(cell, folder):
 def test_points_map_edges_and_copies_to_their_tables(root, tmp_path):
     path = os.path.join(root, "lib", "clatchet_typ_1p20V_25C.lib")
     jobs, results = fabricated_results("clatchet_inv_x4", tmp_path)
-    found = interpolation.points(jobs, results, path)
+    found = interpolation.points(results, interpolation.tables(path, ["clatchet_inv_x4"]))
     assert len(found) == len(jobs) * len(grid.LOADS_PER_DRIVE) * 4
-    tables = interpolation.tables(path, "clatchet_inv_x4")
+    tables = inverter_tables(path)
     slews, loads = interpolation.slew_midpoints(), interpolation.midpoints(grid.loads(4))
     for item in found:
         slew_position, load_position = item.place
@@ -264,3 +268,11 @@ def test_checked_cells_are_the_one_arc_cells():
         ["clatchet_inv_x1", "clatchet_inv_x4", "clatchet_buf_x2"]
     assert not interpolation.checkable("clatchet_tiehi")
     assert not interpolation.checkable("clatchet_fill_x1")
+
+
+def test_tables_of_several_cells_come_from_one_file(root):
+    path = os.path.join(root, "lib", "clatchet_typ_1p20V_25C.lib")
+    found = interpolation.tables(path, ["clatchet_inv_x1", "clatchet_buf_x2"])
+    assert sorted(found) == ["clatchet_buf_x2", "clatchet_inv_x1"]
+    assert found["clatchet_buf_x2"]["cell_rise"][1] == list(grid.loads(2))
+    assert found["clatchet_inv_x1"]["cell_rise"][1] == list(grid.loads(1))

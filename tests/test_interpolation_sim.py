@@ -104,7 +104,7 @@ def sta_readings(folder, liberty, cell, slew, load):
 def test_reading_is_the_one_opensta_makes(tmp_path):
     liberty = os.path.join(LIBERTY, "clatchet_typ_1p20V_25C.lib")
     slew, load = interpolation.slew_midpoints()[3], interpolation.midpoints(grid.loads(4))[1]
-    tables = interpolation.tables(liberty, "clatchet_inv_x4")
+    tables = interpolation.tables(liberty, ["clatchet_inv_x4"])["clatchet_inv_x4"]
     fall_delay, fall_slew, rise_delay, rise_slew = sta_readings(tmp_path, liberty, "clatchet_inv_x4", slew, load)
     ours = {kind: interpolation.reading(*tables[kind], slew, load) for kind in interpolation.KINDS}
     print(f"ours {ours}")

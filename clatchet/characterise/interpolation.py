@@ -98,18 +98,23 @@ def worst(points):
     return max(points, key=lambda point: abs(point.error))
 
 
-def tables(path, cell):
-    """The delay and transition tables of a one-arc cell in a Liberty file."""
+def tables(path, cells):
+    """The delay and transition tables of one-arc cells in a Liberty file, by cell."""
     try:
         top = liberty.read(path)
-        found = top.one("cell", cell)
-        output, = library.outputs(cell)
-        timing = found.one("pin", output).one("timing")
-        return {kind: liberty.read_table(timing.one(kind)) for kind in KINDS}
     except OSError as error:
         raise InterpolationError(f"the Liberty {path} cannot be read: {error.strerror}")
-    except (liberty.LibertyError, KeyError, ValueError) as error:
-        raise InterpolationError(f"{path}, {cell}: {error}")
+    except liberty.LibertyError as error:
+        raise InterpolationError(f"{path}: {error}")
+    found = {}
+    for cell in cells:
+        try:
+            output, = library.outputs(cell)
+            timing = top.one("cell", cell).one("pin", output).one("timing")
+            found[cell] = {kind: liberty.read_table(timing.one(kind)) for kind in KINDS}
+        except (liberty.LibertyError, KeyError, ValueError) as error:
+            raise InterpolationError(f"{path}, {cell}: {error}")
+    return found
 
 
 # Decks at the midpoints
@@ -142,17 +147,15 @@ def plan(cell, corner, netlist, ports, runs):
     for position, slew in enumerate(slew_midpoints()):
         text, names, timing = decks.transition_deck(cell, corner, netlist, ports, arc, state, slew, loads)
         folder = os.path.join(runs, corner.name, cell, f"slew{position}")
-        label = f"{corner.name} {cell} {arc.pin}->{arc.output} midpoint slew {slew:g} ns"
         jobs.append(run.Job("transition", cell, corner, folder, text, names, arc=arc, state=0, input_slew=slew,
-                            loads=loads, timing=timing, label=label, position=position))
+                            loads=loads, timing=timing, position=position))
     return jobs
 
 
-def points(jobs, results, path):
-    """Table readings beside ngspice for every load copy of every job."""
+def points(results, read):
+    """Table readings beside ngspice for every load copy of every job, with the tables of each cell."""
     found = []
     for job, values in results:
-        read = tables(path, job.cell)
         figures = run.transition_figures(job, values, job.corner.vdd)
         for edge in ("rise", "fall"):
             out_edge = figures[edge]["output"]
@@ -160,7 +163,8 @@ def points(jobs, results, path):
                 for kind, quantity in ((f"cell_{out_edge}", "delay"), (f"{out_edge}_transition", "slew")):
                     slew = job.context["input_slew"]
                     found.append(Point(job.cell, job.corner.name, kind, slew, load, copy[quantity],
-                                       reading(*read[kind], slew, load), (job.context["position"], position)))
+                                       reading(*read[job.cell][kind], slew, load),
+                                       (job.context["position"], position)))
     return found
 
 
@@ -189,18 +193,17 @@ def liberty_path(folder, corner):
 def check(cells, corners, folder=LIBERTY, extracted=run.EXTRACTED, runs=RUNS, workers=None):
     """Every midpoint of the named cells at the given corners, simulated and read from the Liberty."""
     ngspice.kit_files()
+    read = {corner.name: tables(liberty_path(folder, corner), cells) for corner in corners}
     jobs = []
     for corner in corners:
         for cell in cells:
-            tables(liberty_path(folder, corner), cell)
             path, ports = run.netlist(cell, extracted)
             jobs += plan(cell, corner, os.path.abspath(path), ports, runs)
     print(f"interp  {len(jobs)} decks of {len(cells)} cells at {len(corners)} corners", flush=True)
     results = run.run_all(jobs, workers or run.cores())
     found = []
     for corner in corners:
-        mine = [(job, values) for job, values in results if job.corner is corner]
-        found += points([job for job, _ in mine], mine, liberty_path(folder, corner))
+        found += points([(job, values) for job, values in results if job.corner is corner], read[corner.name])
     return found
 
 

@@ -33,13 +33,11 @@ class Job:
 
     @property
     def label(self):
-        if "label" in self.context:
-            return self.context["label"]
         if self.kind == "leakage":
             return f"{self.corner.name} {self.cell} leakage"
         arc = self.context["arc"]
         return (f"{self.corner.name} {self.cell} {arc.pin}->{arc.output} state {self.context['state']} "
-                f"slew {grid.SLEWS[self.context['slew']]:g} ns")
+                f"slew {self.context['input_slew']:g} ns")
 
 
 def netlist(name, extracted):
@@ -75,7 +73,8 @@ def plan(names, corners, extracted=EXTRACTED, runs=RUNS):
                             name, corner, os.path.abspath(path), ports, arc, state, slew, loads)
                         deck_folder = os.path.join(folder, f"{arc.pin}_{arc.output}_state{state_index}_slew{slew_index}")
                         jobs.append(Job("transition", name, corner, deck_folder, text, names_, arc=arc,
-                                        state=state_index, slew=slew_index, loads=loads, timing=timing))
+                                        state=state_index, slew=slew_index, input_slew=slew, loads=loads,
+                                        timing=timing))
     return jobs
 
 
