@@ -49,10 +49,12 @@ narrow:
 	$(PYTHON) -m clatchet.build gds --out build/gds --cell $(CELL) --sites $(SITES)
 	$(PYTHON) -m clatchet.build lef --out lef --cell $(CELL) --sites $(SITES)
 
-# Liberty of both corners from the extracted netlists, into build/lib
+# Liberty of both corners from the extracted netlists, into build/lib; with
+# LIBCELLS, only those cells are characterised again, in the Liberty of LIB
 LIB ?= build/lib
+LIBCELLS ?=
 lib:
-	$(PYTHON) -m clatchet.characterise --out $(LIB)
+	$(PYTHON) -m clatchet.characterise --out $(LIB) $(if $(LIBCELLS),--update $(addprefix --cell ,$(LIBCELLS)))
 
 block:
 	@echo "block: the routed block is not built yet (signoff/pending, plan:block:micropipeline)"

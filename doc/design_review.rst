@@ -87,11 +87,14 @@ table names that part and its row in ``signoff/pending``.
        internal nodes hold their expected values 2 ns after the edge. The
        strike bench writes data at the Liberty setup time, then runs the
        single strikes and 1 us of hold.
-     - The characteriser and the strike bench of the DNU latch are not built
-       yet. They will carry the locked row ``dnu_setup_strikes`` and
-       ``arcs`` at the Liberty constraints. The rows in ``signoff/pending``
-       are ``clatchet:spec:dnu_setup_strikes``, ``clatchet:arcs`` and
-       ``plan:bench:strike``.
+     - The characteriser judges every step of the plain latch on Q and both
+       of its labelled storage nodes (``clatchet/characterise/constraint.py``,
+       ``tests/test_constraint.py``), and ``arcs`` passes at its Liberty
+       constraints. The DNU latch and its strike bench are not built yet.
+       They will carry the locked row ``dnu_setup_strikes`` and ``arcs`` at
+       the Liberty constraints. The rows in ``signoff/pending`` are
+       ``clatchet:spec:dnu_setup_strikes``, ``plan:cell:clatchet_dnulatn_x1``
+       and ``plan:bench:strike``.
    * - R6, C-element group fault planted outside the swept netlist
      - A patch to the CDL alone leaves the extracted netlist unchanged and
        breaks extraction. A fault that expects any upset also fails on a
@@ -145,8 +148,9 @@ table names that part and its row in ``signoff/pending``.
        ``clatchet_inv_x1`` with one load value give five equal energies,
        delays and input capacitances, and the same deck with every copy on
        one supply shows five times the charge. The fault
-       ``characterise_shared_supply`` plants the shared supply in the
-       characteriser, and ``arcs`` in ``signoff run`` must catch it.
+       ``characterise_shared_supply`` plants the shared supply in every deck
+       writer of the characteriser and characterises the combinational cells
+       again with it, and ``arcs`` in ``signoff run`` must catch it.
    * - R10, pending rows for unbuilt parts
      - signoff refuses a ``clatchet:`` row under which nothing fails, so an
        unbuilt cell or fault cannot be listed there. The locked rows of
@@ -287,14 +291,16 @@ periods of CK0 and CK1.
        near mid-rail and give a partial GCK pulse, which a check 2 ns after
        the edge does not see. A latch whose Q arrives up to 2 ns late also
        passes.
-     - not built yet
+     - partly built
      - In the characteriser and the icg bench a step passes only when GCK
        has no partial, extra or missing pulse. The added clock-to-Q delay of
        a latch is limited to 10 %, and the icg bench runs at the Liberty
        setup and hold times.
-     - The characteriser and the icg bench of the clock gate are not built
-       yet. The rows in ``signoff/pending`` are
-       ``plan:characterise:runt_pulse`` and ``plan:bench:icg``.
+     - The plain latch's steps fail on an extra or partial Q pulse and on a
+       Q more than 10 % late (``tests/test_constraint.py``). The clock gate,
+       its GCK judgement and the icg bench are not built yet. The rows in
+       ``signoff/pending`` are ``plan:characterise:runt_pulse`` and
+       ``plan:bench:icg``.
    * - Clock mux handover from a slow or stopped clock
      - The worst wait before Y follows CK1 is about T0 + 1.5 T1, so the bound
        of four periods of the new clock holds only up to T0 = 2.5 T1. A

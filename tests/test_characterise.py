@@ -29,6 +29,13 @@ def characterised_cells():
     return [name for name in library.LIBRARY if library.timed(name)]
 
 
+def arc_count(name):
+    """Timing arcs of a cell: one for each sequence with an output, or for each arc of its function."""
+    if library.sequential(name):
+        return sum(1 for sequence in library.sequences(name) if sequence.output)
+    return len(logic.arcs(library.inputs(name), library.outputs(name)))
+
+
 # Reading ngspice output
 
 def test_good_log_gives_the_leakage_of_both_states():
@@ -508,7 +515,7 @@ def test_liberty_tables_follow_the_grid(root, corner):
                     assert index_2 == loads, (name, group.kind)
                     assert [len(row) for row in values] == [len(grid.SLEWS)] * len(grid.SLEWS)
                     tables += 1
-    assert tables == len(characterised_cells()) * 6
+    assert tables == sum(arc_count(name) for name in characterised_cells()) * 6
 
 
 @pytest.mark.parametrize("corner", list(LIBERTY))
@@ -521,7 +528,8 @@ def test_liberty_pin_limits(root, corner):
         for pin in input_pins(cell):
             assert float(pin.attributes["max_transition"]) == grid.SLEWS[-1]
         for pin in output_pins(cell):
-            assert pin.attributes["function"] == library.outputs(name)[pin.arguments[0]]
+            function = pin.attributes.get("function", pin.attributes.get("state_function"))
+            assert function == library.outputs(name)[pin.arguments[0]]
             if pin.find("timing"):
                 assert float(pin.attributes["max_capacitance"]) == grid.loads(library.drive(name))[-1]
             else:
@@ -593,7 +601,7 @@ def test_table_entry_that_is_no_number_fails():
 
 # Verilog specify delays
 
-SPECIFY_LINE = re.compile(r"^\s*\((\w+) => (\w+)\) = \(([-0-9.]+), ([-0-9.]+)\);$")
+SPECIFY_LINE = re.compile(r"^\s*\((?:(?:posedge|negedge) )?(\w+) => \(?(\w+)(?: : \w+\))?\) = \(([-0-9.]+), ([-0-9.]+)\);$")
 
 
 def committed_verilog(root, name):

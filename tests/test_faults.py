@@ -66,7 +66,9 @@ def test_shared_supply_entry_rewrites_the_liberty_and_expects_arcs(root):
     with open(os.path.join(root, "signoff", "clatchet.toml"), "rb") as handle:
         faults = {fault["name"]: fault for fault in tomllib.load(handle)["fault"]}
     assert faults["characterise_shared_supply"] == {"name": "characterise_shared_supply", "patch": SHARED,
-                                                    "build": "make lib LIB=lib", "fails": "arcs"}
+                                                    "build": "make lib LIB=lib LIBCELLS='clatchet_inv_x1 "
+                                                             "clatchet_inv_x4 clatchet_buf_x2'",
+                                                    "fails": "arcs"}
 
 
 def test_shared_supply_patch_puts_every_copy_on_the_first_source(root, tmp_path):
@@ -81,3 +83,4 @@ def test_shared_supply_patch_puts_every_copy_on_the_first_source(root, tmp_path)
     text = (tmp_path / path).read_text()
     assert 'nodes["VDD"] = "vdd0"' in text
     assert "integ i(Vvdd0)" in text and "integ i(Vvdd{copy})" not in text
+    assert "i(Vvdd{copy})" not in text

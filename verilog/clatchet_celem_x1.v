@@ -23,6 +23,10 @@ module clatchet_celem_x1 (A, B, Y);
   clatchet_celem_x1_state state (Y, A, B);
 
   specify
+    // lib/clatchet_typ_1p20V_25C.lib, input slew 0.3294 ns, load 0.0648 pF
+    (A => Y) = (0.4188, 0.6118);
+    // lib/clatchet_typ_1p20V_25C.lib, input slew 0.3294 ns, load 0.0648 pF
+    (B => Y) = (0.4388, 0.6399);
   endspecify
 endmodule
 `endcelldefine

@@ -22,6 +22,16 @@ module clatchet_latn_x1 (D, CK, Q);
   clatchet_latn_x1_state state (Q, D, CK);
 
   specify
+    // lib/clatchet_typ_1p20V_25C.lib, input slew 0.3294 ns, load 0.0648 pF
+    (D => Q) = (0.4840, 0.4398);
+    // lib/clatchet_typ_1p20V_25C.lib, input slew 0.3294 ns, load 0.0648 pF
+    (negedge CK => (Q : D)) = (0.5125, 0.4718);
+    // lib/clatchet_typ_1p20V_25C.lib, data slew 0.6408 ns, clock slew 0.6408 ns
+    $setuphold(posedge CK, posedge D, 0.6860, -0.5080);
+    // lib/clatchet_typ_1p20V_25C.lib, data slew 0.6408 ns, clock slew 0.6408 ns
+    $setuphold(posedge CK, negedge D, 0.2780, -0.2180);
+    // lib/clatchet_typ_1p20V_25C.lib, clock slew 0.6408 ns
+    $width(negedge CK, 0.5120);
   endspecify
 endmodule
 `endcelldefine

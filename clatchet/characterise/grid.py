@@ -68,3 +68,31 @@ def whole_steps(time, step=STEP):
 def on_steps(slew, step=STEP):
     """The input slew nearest the given one whose ramp is a whole number of time steps."""
     return round(ramp(slew) / step) * step * (SLEW_HIGH - SLEW_LOW)
+
+
+# Constraints of sequential cells
+
+# Slews of the constraint tables, for the data pin and the clock alike: the
+# first, a middle and the last point of the delay index. The kit's 0.51636 ns
+# gives a ramp of 860.6 ps, off the 1 ps steps, so it is not used.
+CONSTRAINT_SLEWS = (SLEWS[0], SLEWS[4], SLEWS[6])
+
+# Load on the output while a constraint is found, as an index into the loads
+CONSTRAINT_LOAD = 1
+
+# A step passes when, this long after the last input ramp ends, the output and
+# every storage node are within BAND of the rail they must hold, and the
+# output's delay is at most PUSH_OUT above its delay with the data edge far away
+JUDGE_AFTER = 2.0
+BAND = 0.1
+PUSH_OUT = 0.1
+
+# Bisection steps; each search runs over 4096 units of two time steps, setup
+# and hold from CONSTRAINT_LOW up, pulse widths from none up
+BISECTION_STEPS = 12
+CONSTRAINT_LOW = -4.096
+
+# Inputs that only set up a state move with the fastest slew of the index,
+# and the next edge follows this long after
+PREPARE_SLEW = SLEWS[0]
+PREPARE_TIME = 1.0

@@ -129,8 +129,8 @@ def one_arc(cell):
 
 
 def checkable(cell):
-    """True for a timed cell of one arc and one side state."""
-    if not library.timed(cell):
+    """True for a combinational timed cell of one arc and one side state."""
+    if not library.timed(cell) or library.sequential(cell):
         return False
     try:
         one_arc(cell)

@@ -7,6 +7,9 @@ from clatchet.characterise import grid
 GENERATOR = "python -m clatchet.characterise"
 DELAY_TEMPLATE = f"delay_{len(grid.SLEWS)}x{len(grid.LOADS_PER_DRIVE) + 1}"
 ENERGY_TEMPLATE = f"energy_{len(grid.SLEWS)}x{len(grid.LOADS_PER_DRIVE) + 1}"
+PASSIVE_TEMPLATE = f"energy_{len(grid.SLEWS)}"
+CONSTRAINT_TEMPLATE = f"constraint_{len(grid.CONSTRAINT_SLEWS)}x{len(grid.CONSTRAINT_SLEWS)}"
+WIDTH_TEMPLATE = f"width_{len(grid.CONSTRAINT_SLEWS)}"
 
 
 def number(value):
@@ -27,6 +30,12 @@ def table(kind, template, index_1, index_2, values, indent):
               for index in range(len(values))]
     lines += [f"{pad}  );", f"{pad}}}"]
     return lines
+
+
+def line_table(kind, template, index_1, values, indent):
+    pad = " " * indent
+    return [f"{pad}{kind} ({template}) {{", f'{pad}  index_1 ("{row(index_1)}");',
+            f'{pad}  values ("{row(values)}");', f"{pad}}}"]
 
 
 def header(corner, sources):
@@ -80,7 +89,69 @@ def header(corner, sources):
         f'    index_1 ("{row(slews)}");',
         f'    index_2 ("{row(loads)}");',
         "  }",
+        f"  power_lut_template ({PASSIVE_TEMPLATE}) {{",
+        "    variable_1 : input_transition_time;",
+        f'    index_1 ("{row(slews)}");',
+        "  }",
+        f"  lu_table_template ({CONSTRAINT_TEMPLATE}) {{",
+        "    variable_1 : constrained_pin_transition;",
+        "    variable_2 : related_pin_transition;",
+        f'    index_1 ("{row(grid.CONSTRAINT_SLEWS)}");',
+        f'    index_2 ("{row(grid.CONSTRAINT_SLEWS)}");',
+        "  }",
+        f"  lu_table_template ({WIDTH_TEMPLATE}) {{",
+        "    variable_1 : constrained_pin_transition;",
+        f'    index_1 ("{row(grid.CONSTRAINT_SLEWS)}");',
+        "  }",
     ]
+    return lines
+
+
+def state_lines(state):
+    """The latch group or the state table of a sequential cell."""
+    if "latch" in state:
+        return [f"    latch ({state['node']}, {state['node']}N) {{",
+                *[f'      {key} : "{value}";' for key, value in state["latch"].items()], "    }"]
+    inputs, table_text = state["statetable"]
+    return [f'    statetable ("{inputs}", "{state["node"]}") {{', f'      table : "{table_text}";', "    }",
+            f"    pin ({state['node']}) {{", '      direction : "internal";',
+            f'      internal_node : "{state["node"]}";', "    }"]
+
+
+CLOSING = {"rise": "rising", "fall": "falling"}
+
+
+def constraint_lines(pin, constraints):
+    """Setup and hold of the data pin, and the least pulse width of the clock's open level."""
+    lines = []
+    slews = grid.CONSTRAINT_SLEWS
+    if pin == constraints["data"]:
+        for kind in ("setup", "hold"):
+            lines += ["      timing () {", f'        related_pin : "{constraints["clock"]}";',
+                      f"        timing_type : {kind}_{CLOSING[constraints['closing']]};"]
+            for edge in ("rise", "fall"):
+                lines += table(f"{edge}_constraint", CONSTRAINT_TEMPLATE, slews, slews,
+                               constraints[kind][edge], 8)
+            lines.append("      }")
+    if pin == constraints["clock"]:
+        opening = "fall" if constraints["closing"] == "rise" else "rise"
+        lines += ["      timing () {", f'        related_pin : "{pin}";', "        timing_type : min_pulse_width;"]
+        lines += line_table(f"{opening}_constraint", WIDTH_TEMPLATE, slews, constraints["pulse"], 8)
+        lines.append("      }")
+    return lines
+
+
+def passive_lines(pin, passive):
+    lines = []
+    for power in passive:
+        if power["pin"] != pin:
+            continue
+        lines.append("      internal_power () {")
+        if power["when"]:
+            lines.append(f'        when : "{power["when"]}";')
+        for kind in ("rise_power", "fall_power"):
+            lines += line_table(kind, PASSIVE_TEMPLATE, grid.SLEWS, power[kind], 8)
+        lines.append("      }")
     return lines
 
 
@@ -103,21 +174,33 @@ def cell(result):
     if len(leakages) > 1:
         for when, value in leakages:
             lines += ["    leakage_power () {", f"      value : {number(value)};", f'      when : "{when}";', "    }"]
+    state = result.get("state")
+    if state:
+        lines += state_lines(state)
+    constraints = result.get("constraints")
 
     for pin, capacitance in result.get("inputs", {}).items():
-        lines += [f"    pin ({pin}) {{", '      direction : "input";',
-                  f"      capacitance : {number(capacitance['capacitance'])};",
+        lines += [f"    pin ({pin}) {{", '      direction : "input";']
+        if constraints and pin == constraints["clock"]:
+            lines.append("      clock : true;")
+        lines += [f"      capacitance : {number(capacitance['capacitance'])};",
                   f"      rise_capacitance : {number(capacitance['rise'])};",
                   f"      fall_capacitance : {number(capacitance['fall'])};",
-                  f"      max_transition : {number(grid.SLEWS[-1])};", "    }"]
+                  f"      max_transition : {number(grid.SLEWS[-1])};"]
+        if constraints:
+            lines += constraint_lines(pin, constraints)
+        lines += passive_lines(pin, result.get("passive", []))
+        lines.append("    }")
 
     for pin, output in result.get("outputs", {}).items():
-        lines += [f"    pin ({pin}) {{", '      direction : "output";', f'      function : "{output["function"]}";']
+        function = "state_function" if state and "statetable" in state else "function"
+        lines += [f"    pin ({pin}) {{", '      direction : "output";', f'      {function} : "{output["function"]}";']
         if output["arcs"]:
             lines.append(f"      max_capacitance : {number(output['loads'][-1])};")
         for arc in output["arcs"]:
             lines += ["      timing () {", f'        related_pin : "{arc["pin"]}";',
-                      f"        timing_sense : {arc['timing_sense']};", "        timing_type : combinational;"]
+                      f"        timing_sense : {arc['timing_sense']};",
+                      f"        timing_type : {arc.get('timing_type', 'combinational')};"]
             for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
                 lines += table(kind, DELAY_TEMPLATE, grid.SLEWS, output["loads"], arc[kind], 8)
             lines.append("      }")
@@ -137,6 +220,47 @@ def text(corner, results, sources):
         lines += cell(result)
     lines += ["}", ""]
     return "\n".join(lines)
+
+
+def cell_spans(text):
+    """(name, start, end) of every cell group of a Liberty text, by its braces."""
+    spans = []
+    for match in re.finditer(r"^  cell \(([^)]*)\) \{", text, re.MULTILINE):
+        depth, position = 0, match.end() - 1
+        while position < len(text):
+            character = text[position]
+            if character == '"':
+                position = text.index('"', position + 1)
+            elif character == "{":
+                depth += 1
+            elif character == "}":
+                depth -= 1
+                if depth == 0:
+                    break
+            position += 1
+        if depth != 0:
+            raise LibertyError(f"the cell group {match.group(1)} is not closed")
+        end = text.index("\n", position) + 1
+        spans.append((match.group(1), match.start(), end))
+    return spans
+
+
+def splice(kept, fresh, names):
+    """The kept Liberty text with the groups of the named cells taken from the fresh one."""
+    fresh_groups = {name: fresh[start:end] for name, start, end in cell_spans(fresh)}
+    kept_spans = cell_spans(kept)
+    for name in names:
+        if name not in fresh_groups:
+            raise LibertyError(f"the fresh Liberty holds no cell {name}")
+        if name not in [found for found, _, _ in kept_spans]:
+            raise LibertyError(f"the Liberty to update holds no cell {name}")
+    pieces, position = [], 0
+    for name, start, end in kept_spans:
+        pieces.append(kept[position:start])
+        pieces.append(fresh_groups[name] if name in names else kept[start:end])
+        position = end
+    pieces.append(kept[position:])
+    return "".join(pieces)
 
 
 # Reading a Liberty file back
@@ -238,7 +362,10 @@ def numbers(values):
 
 
 def read_table(group):
-    """Index and values of a table group."""
+    """Index and values of a two-dimensional table group."""
+    missing = [key for key in ("index_1", "index_2", "values") if key not in group.complex]
+    if missing:
+        raise LibertyError(f"{group.kind} has no {' or '.join(missing)}")
     index_1 = numbers(group.complex["index_1"][0])
     index_2 = numbers(group.complex["index_2"][0])
     flat = numbers(group.complex["values"][0])

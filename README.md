@@ -16,7 +16,7 @@ clatchet is a library of guard-ringed row cells for IHP SG13G2, meant for space 
 | `clatchet_fill_x4` | decoupling capacitor | 4 sites, 1.92 um | 9.68 um² | sg13g2_decap_4 | 7.26 um² | 1.33 |
 | `clatchet_fill_x16` | decoupling capacitor, inner ties | 16 sites, 7.68 um | 38.71 um² | sg13g2_decap_8 | 12.70 um² | 3.05 |
 
-Widths and areas are the `figures:` line of `signoff run` in `.ci/run` on the commit that added `clatchet_latn_x1`; the kit's areas are those of its typical Liberty, `sg13g2_stdcell_typ_1p20V_25C.lib`. The ratio of 1.33 for a cell of the kit's width is the row height, 5.04 um against the kit's 3.78 um, which the rings take. Each tie cell holds its internal node with a diode-connected device of a transmission-gate slice whose gates are both on that node, and drives its output through an inverter's device from the rail, so no gate of a block meets a rail. The C-element's keeper is an inverter of the kit's narrowest finger (0.15 um NMOS), which the 0.74 um stack overrides; its `logic` runs from its own vectors in `signoff/clatchet.toml` through every hold and change. The plain latch passes D to its storage node s through a transmission gate while CK is low and holds s with a clocked inverter while CK is high; s is labelled in the layout and named in the CDL, so the extracted netlist keeps it for benches. Being wider than 5 um, the latch closes its rings once inside with a ring tie. Its `logic` also runs from its own vectors, and the fault `latch_d_ck_swapped` (a patch to the generator's pins and the CDL alike, so LVS still matches) must fail `logic`.
+Widths and areas are the `figures:` line of `signoff run` in `.ci/run` on the commit that added `clatchet_latn_x1`; the kit's areas are those of its typical Liberty, `sg13g2_stdcell_typ_1p20V_25C.lib`. The ratio of 1.33 for a cell of the kit's width is the row height, 5.04 um against the kit's 3.78 um, which the rings take. Each tie cell holds its internal node with a diode-connected device of a transmission-gate slice whose gates are both on that node, and drives its output through an inverter's device from the rail, so no gate of a block meets a rail. The C-element's keeper is an inverter of the kit's narrowest finger (0.15 um NMOS), which the 0.74 um stack overrides; signoff's `logic` walks it through every hold and change from the state table of its Liberty. The plain latch passes D to its storage node s through a transmission gate while CK is low and holds s with a clocked inverter while CK is high; s is labelled in the layout and named in the CDL, so the extracted netlist keeps it for benches. Being wider than 5 um, the latch closes its rings once inside with a ring tie. Its `logic` follows the latch group of its Liberty, and the fault `latch_d_ck_swapped` (a patch to the generator's pins and the CDL alike, so LVS still matches) must fail `logic`.
 
 The two wide fills are decoupling fills. Each holds NMOS gate capacitors on VDD and PMOS gate capacitors on VSS, with every source and drain tied to its ring, and keeps them in the least-area build. The capacitance and leakage come from `make fillcap`, an ngspice run on the extracted netlist at typ_1p20V_25C (AC at 1 MHz for the capacitance, operating point for the leakage). The hand value is the channel area under the gates times the kit's oxide capacitance, with the model's lateral diffusion taken off the drawn length, and `make fillcap` fails when the two differ by more than 40 %.
 
@@ -49,6 +49,7 @@ make test     # runs the tests, builds every view and signs off
 | `make extract` | `build/extracted/CELL.spice` through `signoff extract` |
 | `make fillcap` | capacitance and leakage of the decoupling fills, from their extracted netlists |
 | `make lib` | `build/lib/clatchet_CORNER.lib`, the Liberty of both corners from the extracted netlists |
+| `make lib LIB=dir LIBCELLS='...'` | characterises only the cells named and puts them into the Liberty already in `dir`, keeping every other cell |
 | `make views` | runs `make lib` and copies the LEF, Liberty and Verilog just built over the committed `lef/`, `lib/` and `verilog/` |
 | `make narrow CELL=... SITES=...` | one cell at another width, for the least-area proof |
 | `make leastarea` | after `make signoff`, compares the rules that each least-area build broke with those `tests/cases/least_area.toml` names (design review R13) |
@@ -58,7 +59,7 @@ The committed `lef/`, `lib/` and `verilog/` must equal what the generator and th
 
 ## Liberty
 
-`make lib` characterises every row cell except the C-element and the latch, whose sequential tables follow in the next release step. It writes `build/lib/clatchet_typ_1p20V_25C.lib` (mos_tt, 1.2 V, 25 °C) and `build/lib/clatchet_slow_1p08V_125C.lib` (mos_ss, 1.08 V, 125 °C), taking the corners from `signoff/clatchet.limits.toml`. It simulates the netlists that `signoff extract` writes, with ngspice 45, the kit's `.spiceinit` and `cornerMOSlv.lib`, one deck in a folder of its own under `build/char/CORNER/CELL/` and one worker for each core that `nproc` reports. A deck whose output holds an ngspice error, a missing or garbled result or another temperature stops the run with the deck's path, and then nothing is written.
+`make lib` characterises every row cell with logic, the C-element and the latch included, and gives the fills and the tap their area and leakage. It writes `build/lib/clatchet_typ_1p20V_25C.lib` (mos_tt, 1.2 V, 25 °C) and `build/lib/clatchet_slow_1p08V_125C.lib` (mos_ss, 1.08 V, 125 °C), taking the corners from `signoff/clatchet.limits.toml`. It simulates the netlists that `signoff extract` writes, with ngspice 45, the kit's `.spiceinit` and `cornerMOSlv.lib`, one deck in a folder of its own under `build/char/CORNER/CELL/` and one worker for each core that `nproc` reports. A deck whose output holds an ngspice error, a missing or garbled result or another temperature stops the run with the deck's path, and then nothing is written.
 
 The libraries use the kit's units and thresholds (ns, pF, pW, delays at 50 %, slews from 20 % to 80 %, a straight input ramp). Every timing and power table is 7 by 7 on the kit's own index. The input slews are 0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263 and 2.5074 ns, and the loads are 1 fF and 0.0234, 0.039, 0.0648, 0.108, 0.18 and 0.3 pF times the drive (1 for `clatchet_inv_x1`, 2 for `clatchet_buf_x2`, 4 for `clatchet_inv_x4`). `max_capacitance` and `max_transition` are the last points of the index.
 
@@ -67,8 +68,22 @@ The libraries use the kit's units and thresholds (ns, pF, pW, delays at 50 %, sl
 | Delay and slew | one deck for each input slew, with every load on its own copy of the cell, the input rising and then falling; a `when` that allows several side states takes the slowest at each entry |
 | Pin capacitance | charge drawn from the copy's own input source over the whole edge, divided by the swing, at 0.3294 ns and 1 fF; `capacitance` is the greater of rise and fall |
 | Internal energy | charge drawn from the copy's own supply over the edge times VDD, less leakage and, for a rising output, the load's CV² |
-| Leakage | operating point of every input state, the power of the supply and of the input sources |
+| Leakage | operating point of every input state, the power of the supply and of the input sources; in a state that holds, once for each stored value, which `.nodeset` gives the output and the storage nodes |
+| Sequential arcs | the same decks, with the other inputs first setting the state with edges of the fastest slew, each followed by 1 ns; the C-element's A to Y rise runs from A=0 B=1 Y=0 and its fall from A=1 B=0 Y=1, the latch's CK to Q from a closed latch whose D differs from Q |
+| Edges that switch nothing | `internal_power` of the input pin over the input slew, at 1 fF: the latch's CK in both directions and D while CK is high, the C-element's A and B in both states that hold Y (`when` "!B&!Y" and "B&Y" for A) |
+| Setup, hold | bisection of the data edge against the closing CK edge, 12 steps of 2 ps from -4.096 ns, at every pair of data and clock slews |
+| Pulse width | bisection of the width of the low CK pulse, 12 steps of 2 ps from none, writing both values; the table holds the greater |
 | Time step | 1 ps at most, since halving it moves no delay or slew by more than 0.2 ps, with every corner of an input ramp on a whole step |
+
+The constraint tables are 3 by 3, with 0.0186, 0.6408 and 2.5074 ns for the data pin (`index_1`) and the clock (`index_2`). The kit's own are 4 by 4 on 0.0186, 0.51636, 1.263 and 2.5074 ns, but 0.51636 ns gives a ramp of 860.6 ps, off the 1 ps steps, and a fourth point would add three quarters to the searches' time. The setup and hold of the latch are measured between the half-rail points of D and of the closing (rising) CK edge, and the pulse width is that of the low CK pulse between its half-rail points. A pulse shorter than its two ramps is a triangle that turns on a whole step.
+
+A step of a search passes only when all of the following hold, with Q loaded by 0.0234 pF:
+
+- 2 ns after the last input ramp ends, Q and both storage nodes of the latch (s, which follows D, and sb) are within 10 % of the rail of the value that must be stored.
+- Where Q must change (setup and pulse width), it crosses half the rail exactly once after the data edge or the opening CK edge, stays within 10 % of its new rail once it reaches it, and is no more than 10 % later than the delay of the Liberty's own table at that slew and load (D to Q for setup, CK to Q for the pulse width).
+- Where Q must hold (hold), it never leaves 10 % of its rail.
+
+Each search has 12 bisection steps. A search whose passing end fails, or whose failing end passes, stops the run with the cell, the corner, the constraint and both slews named. The three clock slews of one data slew share a deck, so 13 decks of a search run one after another in a folder of their own. `tests/test_constraint_sim.py` checks the setup of both data edges at the first slews against a sweep of the data edge at half the time step, one point for each 0.5 ps.
 
 The energy of an inverting cell is negative at some entries of `fall_power`. A rising input returns charge to VDD through the gate capacitance of the PMOS, and the falling input draws it back at the next edge, so only the sum of `rise_power` and `fall_power` is the energy of a cycle.
 
@@ -108,6 +123,17 @@ The table sets each cell beside the nearest cell of the kit's typical Liberty (`
 <!-- end of kit comparison -->
 
 The inverters and the buffer are 5 % to 10 % faster than the kit's at the same load. Their input capacitance is higher, by 10 % to 42 %, because the charge is counted over the whole edge and so holds all of the Miller charge. The tie cells leak three to four times as much as the kit's, because each holds its internal node through a diode-connected device and the inverter's off device beside it.
+
+The second table sets the latch beside the kit's `sg13g2_dllrq_1` (a latch with a reset, transparent while GATE_N is low) and gives the C-element's own figures, since the kit has no C-element. Delays and energy are read at the same point as above (0.3294 ns and 0.0648 pF). Setup, hold and pulse width are read at data and clock slews of 0.0186 ns, the one point that both constraint indexes share, and setup and hold are the greater of the rising and the falling data edge. Data to output is D to Q for the latch and A to Y for the C-element, and energy is the `rise_power` plus `fall_power` of that arc. The table is the second part of the same command's output.
+
+<!-- sequential comparison: python -m clatchet.characterise.compare -->
+| Cell | Kit cell | Area (um²) | Data to output (ns) | Clock to output (ns) | Setup (ns) | Hold (ns) | Pulse width (ns) | Leakage (pW) | Energy (fJ) |
+|---|---|---|---|---|---|---|---|---|---|
+| `clatchet_latn_x1` | sg13g2_dllrq_1 | 33.87 / 29.03 (1.17) | 0.462 / 0.427 (1.08) | 0.492 / 0.450 (1.09) | 0.084 / 0.093 (0.90) | -0.030 / -0.066 (0.45) | 0.119 / 0.109 (1.10) | 140 / 397 (0.35) | 15.11 / 6.99 (2.16) |
+| `clatchet_celem_x1` |  | 19.35 | 0.515 |  |  |  |  | 127 | 66.57 |
+<!-- end of sequential comparison -->
+
+The latch is 17 % larger than the kit's, though it has no reset, because the rings make the row a third taller. Its delays are 8 % to 9 % longer, its setup is 10 % shorter and its least pulse width 10 % longer. Both holds are negative, so D may change up to 30 ps before the rising CK edge, against 66 ps for the kit's cell. The latch leaks a third as much as the kit's, and a D to Q cycle takes 2.16 times the energy, most of it on the falling edge (13.4 fJ of 15.1 fJ), where sb charges the gates of the 0.74 um and 1.11 um output inverter. The C-element's energy rises steeply with load (11.8 to 38.9 fJ for the rising and 30.3 to 96.2 fJ for the falling output from 1 fF to 0.3 pF at 0.3294 ns). That fits a keeper driven from Y, which the stack fights for as long as the output edge lasts, but no simulation has yet separated the keeper's current.
 
 ## Sign-off
 
