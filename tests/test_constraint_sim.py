@@ -15,7 +15,7 @@ LIBERTY = os.path.join(ROOT, "lib", "clatchet_typ_1p20V_25C.lib")
 # The sweep runs at half the characteriser's time step, one point for each
 # step, from SPAN below the Liberty's setup to SPAN above it
 STEP = grid.STEP / 2
-SPAN = 0.012
+SPAN = 0.006
 
 # The least passing point of the sweep must lie this close to the Liberty's
 # setup: the bisection's two-step unit and one sweep step
