@@ -192,17 +192,14 @@ def judge(waves, check, vdd):
 
 # Stimuli, in whole time steps
 
-class Copy:
-    """The input sources of one copy, as (step, level) corners, and what it must show."""
+class Copy(Check):
+    """The input sources of one copy, as (step, level) corners, and its check in time steps."""
 
-    def __init__(self, sources, expected, watch, judge, moves, point, group=None):
-        self.group = group
+    def __init__(self, output, sources, expected, watch, judge, moves, point, group=None):
+        super().__init__(output, expected, watch, judge, moves)
         self.sources = sources
-        self.expected = expected
-        self.watch = watch
-        self.judge = judge
-        self.moves = moves
         self.point = point
+        self.group = group
 
 
 class Setting:
@@ -291,8 +288,8 @@ class Setting:
                      (anchor + width + clock_ramp, closed)]
             start = self.lead + self.prepare
             data = [(0, not stored), (start, not stored), (start + self.fast, stored)]
-            return Copy({self.clock: clock, self.data: data}, self.levels(stored), anchor + clock_ramp / 2,
-                        anchor + width + clock_ramp + self.after, True, point, clock_slew)
+            return Copy(self.output, {self.clock: clock, self.data: data}, self.levels(stored),
+                        anchor + clock_ramp / 2, anchor + width + clock_ramp + self.after, True, point, clock_slew)
         if self.kind == "setup":
             clock_start, data_start = anchor, anchor - offset
             watch = data_start + data_ramp / 2
@@ -303,7 +300,7 @@ class Setting:
         before = stored if self.kind == "hold" else not stored
         data = [(0, before), (data_start, before), (data_start + data_ramp, not before)]
         judge = max(clock_start + clock_ramp, data_start + data_ramp) + self.after
-        return Copy({self.clock: clock, self.data: data}, self.levels(stored), watch, judge,
+        return Copy(self.output, {self.clock: clock, self.data: data}, self.levels(stored), watch, judge,
                     self.kind == "setup", point)
 
     def anchor(self, points):
@@ -375,7 +372,7 @@ def judge_copies(setting, copies, waves):
             if reference is None or reference <= 0:
                 raise ConstraintError(f"{setting.name} {setting.kind} of {setting.data} {setting.edge}: "
                                       f"no delay with the data edge far away to judge the push-out by")
-        results.append(judge(traces, Check(setting.output, copy.expected, copy.watch * step,
+        results.append(judge(traces, Check(copy.output, copy.expected, copy.watch * step,
                                            copy.judge * step, copy.moves, reference), vdd))
     return results
 

@@ -2,6 +2,7 @@
 
 from clatchet import template as t
 from clatchet.cells import CELLS, natural_sites
+from clatchet.characterise.logic import Function, input_states
 
 RAILS = ("VDD", "VSS")
 
@@ -114,7 +115,6 @@ class State:
     """How the state node of a sequential cell moves with its inputs."""
 
     def __init__(self, name):
-        from clatchet.characterise.logic import Function
         state = entry(name)["state"]
         self.holds = Function(state["holds"])
         self.next = Function(state["next"])
@@ -162,21 +162,16 @@ class Sequence:
             before, stored = stored, state.after(stored, pins)
             self.events.append({"pin": pin, "edge": "rise" if level else "fall",
                                 "output": None if before == stored else ("rise" if stored else "fall"),
-                                "levels": dict(pins)})
+                                "levels": dict(pins), "stored": stored})
         for event in self.events:
             if event["output"] and (event["pin"] != self.pin or self.output is None):
                 raise LibraryError(f"{name}: {event['pin']} switches the output in the sequence of {self.pin}")
 
         # a sequence that switches nothing must hold its when at both sides of each measured edge
         if self.when:
-            from clatchet.characterise.logic import Function
             condition = Function(self.when)
-            states = [(dict(self.start), state.next(self.start))]
-            pins, stored = dict(self.start), state.next(self.start)
-            for event in self.events:
-                pins[event["pin"]] = event["edge"] == "rise"
-                stored = state.after(stored, pins)
-                states.append((dict(pins), stored))
+            states = [(self.start, state.next(self.start))] + [(event["levels"], event["stored"])
+                                                                 for event in self.events]
             for index in self.measured:
                 for pins, stored in states[index:index + 2]:
                     others = {pin: value for pin, value in pins.items() if pin != self.pin}
@@ -198,7 +193,6 @@ def sequences(name):
 
 def leakage_states(name):
     """(input levels, stored value or None) of every state, both stored values where the cell holds."""
-    from clatchet.characterise.logic import input_states
     states = []
     for pins in input_states(inputs(name)):
         if not sequential(name):
