@@ -133,7 +133,7 @@ The second table sets the latch beside the kit's `sg13g2_dllrq_1` (a latch with 
 | `clatchet_celem_x1` |  | 19.35 | 0.515 |  |  |  |  | 127 | 66.57 |
 <!-- end of sequential comparison -->
 
-The latch is 17 % larger than the kit's, though it has no reset, because the rings make the row a third taller. Its delays are 8 % to 9 % longer, its setup is 10 % shorter and its least pulse width 10 % longer. Both holds are negative, so D may change up to 30 ps before the rising CK edge, against 66 ps for the kit's cell. The latch leaks a third as much as the kit's, and a D to Q cycle takes 2.16 times the energy, most of it on the falling edge (13.4 fJ of 15.1 fJ), where sb charges the gates of the 0.74 um and 1.11 um output inverter. The C-element's energy rises steeply with load (11.8 to 38.9 fJ for the rising and 30.3 to 96.2 fJ for the falling output from 1 fF to 0.3 pF at 0.3294 ns). That fits a keeper driven from Y, which the stack fights for as long as the output edge lasts, but no simulation has yet separated the keeper's current.
+The latch is 17 % larger than the kit's, though it has no reset, because the rings make the row a third taller. Its delays are 8 % to 9 % longer, its setup is 10 % shorter and its least pulse width 10 % longer. Both holds are negative, so D may change up to 30 ps before the rising CK edge, against 66 ps for the kit's cell. The latch leaks a third as much as the kit's, and a D to Q cycle takes 2.16 times the energy, most of it on the falling edge (13.4 fJ of 15.1 fJ), the edge on which VDD charges sb, the node that drives the 0.74 um and 1.11 um output inverter. The C-element's energy rises steeply with load (11.8 to 38.9 fJ for the rising and 30.3 to 96.2 fJ for the falling output from 1 fF to 0.3 pF at 0.3294 ns). Its keeper is driven from Y, so the stack fights it for as long as the output edge lasts. `tests/test_celem_keeper_sim.py` feeds the keeper's PMOS from a source of its own in a copy of the extracted netlist and raises A at 0.3294 ns with B high. From 1 fF to 0.3 pF the charge drawn beyond the load's grows by 22.6 fC, and 21.7 fC of it passes through the keeper.
 
 ## Sign-off
 
