@@ -225,6 +225,17 @@ def test_partial_pulse_after_settling_fails():
     assert not passed and "again" in reason
 
 
+def test_runt_ahead_of_the_edge_fails():
+    output = trace((0.0, 0.0), (1.02, 0.0), (1.04, 0.4), (1.06, 0.05), (1.09, 0.05), (1.11, VDD), (10.0, VDD))
+    passed, _, reason = constraint.judge(latch_waves(output), written(), VDD)
+    assert not passed and "returns to its old rail" in reason
+
+
+def test_slow_start_ahead_of_the_edge_passes():
+    output = trace((0.0, 0.0), (1.02, 0.0), (1.04, 0.2), (1.06, 0.4), (1.11, VDD), (10.0, VDD))
+    assert constraint.judge(latch_waves(output), written(), VDD)[0]
+
+
 def test_storage_node_off_its_rail_fails():
     waves = latch_waves(rising(1.1))
     waves["s"] = trace((0.0, 1.05), (10.0, 1.05))

@@ -180,6 +180,16 @@ def judge(waves, check, vdd):
         return False, None, f"{check.output} crosses half the rail {len(found)} times after {check.watch:g} ns"
     delay = found[0][0] - check.watch
     times, values = trace
+
+    # a runt ahead of the edge: the output leaves its old rail and comes back before it switches
+    old, left = vdd - rail, False
+    for time, value in zip(times, values):
+        if check.watch <= time <= found[0][0]:
+            away = abs(value - old) > band
+            if left and not away:
+                return False, delay, f"{check.output} returns to its old rail before it switches"
+            left = left or away
+
     # the output reaches its band at the judging time when no sample before it lies in the band
     settled = next((time for time, value in zip(times, values)
                     if found[0][0] <= time <= check.judge and abs(value - rail) <= band), check.judge)

@@ -80,7 +80,7 @@ The constraint tables are 3 by 3, with 0.0186, 0.6408 and 2.5074 ns for the data
 A step of a search passes only when all of the following hold, with Q loaded by 0.0234 pF:
 
 - 2 ns after the last input ramp ends, Q and both storage nodes of the latch (s, which follows D, and sb) are within 10 % of the rail of the value that must be stored.
-- Where Q must change (setup and pulse width), it crosses half the rail exactly once after the data edge or the opening CK edge, stays within 10 % of its new rail once it reaches it, and is no more than 10 % later than the delay of the Liberty's own table at that slew and load (D to Q for setup, CK to Q for the pulse width).
+- Where Q must change (setup and pulse width), it crosses half the rail exactly once after the data edge or the opening CK edge, does not return to its old rail once it has left it, stays within 10 % of its new rail once it reaches it, and is no more than 10 % later than the delay of the Liberty's own table at that slew and load (D to Q for setup, CK to Q for the pulse width).
 - Where Q must hold (hold), it never leaves 10 % of its rail.
 
 Each search has 12 bisection steps. A search whose passing end fails, or whose failing end passes, stops the run with the cell, the corner, the constraint and both slews named. The three clock slews of one data slew share a deck, so 13 decks of a search run one after another in a folder of their own. `tests/test_constraint_sim.py` checks the setup of both data edges at the first slews against a sweep of the data edge at half the time step, one point for each 0.5 ps.
