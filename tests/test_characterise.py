@@ -796,3 +796,29 @@ def test_leakage_deck_has_one_copy_for_each_state():
 def test_workers_follow_the_cores_that_nproc_reports():
     nproc = subprocess.run(["nproc"], capture_output=True, text=True, check=True).stdout.strip()
     assert run.cores() == int(nproc)
+
+
+# Putting fresh cells into a Liberty
+
+def two_cells(first, second):
+    return ("library (x) {\n  delay_model : table_lookup;\n"
+            f'  cell (a) {{\n    area : {first};\n    pin (A) {{ function : "{{}}"; }}\n  }}\n'
+            f"  cell (b) {{\n    area : {second};\n  }}\n}}\n")
+
+
+def test_splice_replaces_only_the_named_cell():
+    kept, fresh = two_cells(1, 2), two_cells(3, 4)
+    assert liberty.splice(kept, fresh, ["b"]) == two_cells(1, 4)
+    assert liberty.splice(kept, fresh, ["a"]) == two_cells(3, 2)
+    assert liberty.splice(kept, fresh, []) == kept
+
+
+@pytest.mark.parametrize("kept, fresh, names, message", [
+    (two_cells(1, 2), two_cells(3, 4), ["c"], "the fresh Liberty holds no cell c"),
+    (two_cells(1, 2).replace("  cell (b)", "  cell (c)"), two_cells(3, 4), ["b"], "the Liberty to update holds no cell b"),
+    (two_cells(1, 2)[:-4], two_cells(3, 4), ["b"], "the cell group b is not closed"),
+    (two_cells(1, 2).replace("area : 2;", 'area : "2;'), two_cells(3, 4), ["b"], "holds an unclosed string"),
+])
+def test_splice_of_a_missing_or_open_cell_fails(kept, fresh, names, message):
+    with pytest.raises(liberty.LibertyError, match=re.escape(message)):
+        liberty.splice(kept, fresh, names)

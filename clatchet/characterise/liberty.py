@@ -230,7 +230,9 @@ def cell_spans(text):
         while position < len(text):
             character = text[position]
             if character == '"':
-                position = text.index('"', position + 1)
+                position = text.find('"', position + 1)
+                if position < 0:
+                    raise LibertyError(f"the cell group {match.group(1)} holds an unclosed string")
             elif character == "{":
                 depth += 1
             elif character == "}":
