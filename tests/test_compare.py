@@ -18,13 +18,16 @@ def kit_liberty():
     return liberty.read(path)
 
 
-def test_readme_table_is_the_output_of_the_comparison(root):
+def readme_block(root, start, end):
     with open(os.path.join(root, "README.md")) as handle:
         text = handle.read()
-    assert START in text and END in text
-    table = text.split(START, 1)[1].split(END, 1)[0]
+    assert start in text and end in text
+    return text.split(start, 1)[1].split(end, 1)[0]
+
+
+def test_readme_table_is_the_output_of_the_comparison(root):
     ours = liberty.read(os.path.join(root, compare.OURS))
-    assert table == compare.table_text(compare.rows(ours, kit_liberty()))
+    assert readme_block(root, START, END) == compare.table_text(compare.rows(ours, kit_liberty()))
 
 
 SEQUENTIAL_START = "<!-- sequential comparison: python -m clatchet.characterise.compare -->\n"
@@ -32,12 +35,9 @@ SEQUENTIAL_END = "<!-- end of sequential comparison -->"
 
 
 def test_readme_sequential_table_is_the_output_of_the_comparison(root):
-    with open(os.path.join(root, "README.md")) as handle:
-        text = handle.read()
-    assert SEQUENTIAL_START in text and SEQUENTIAL_END in text
-    table = text.split(SEQUENTIAL_START, 1)[1].split(SEQUENTIAL_END, 1)[0]
     ours = liberty.read(os.path.join(root, compare.OURS))
-    assert table == compare.sequential_text(compare.sequential_rows(ours, kit_liberty()))
+    assert readme_block(root, SEQUENTIAL_START, SEQUENTIAL_END) == \
+        compare.sequential_text(compare.sequential_rows(ours, kit_liberty()))
 
 
 def test_inverter_figures_are_read_at_the_grid_point(root):
