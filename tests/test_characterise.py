@@ -822,3 +822,22 @@ def test_splice_replaces_only_the_named_cell():
 def test_splice_of_a_missing_or_open_cell_fails(kept, fresh, names, message):
     with pytest.raises(liberty.LibertyError, match=re.escape(message)):
         liberty.splice(kept, fresh, names)
+
+
+def line_group(body):
+    text = f"library (x) {{\n  cell (a) {{\n    pin (CK) {{\n      timing () {{\n        fall_constraint (w) {{\n{body}\n        }}\n      }}\n    }}\n  }}\n}}\n"
+    return liberty.parse(text).one("library").one("cell").one("pin").one("timing").one("fall_constraint")
+
+
+def test_line_table_reads():
+    group = line_group('          index_1 ("0.1, 0.2");\n          values ("1, 2");')
+    assert liberty.read_line_table(group) == ([0.1, 0.2], [1.0, 2.0])
+
+
+@pytest.mark.parametrize("body, message", [
+    ('          index_1 ("0.1, 0.2");', "fall_constraint has no values"),
+    ('          index_1 ("0.1, 0.2");\n          values ("1");', "1 values for 2 index points"),
+])
+def test_short_or_missing_line_table_fails(body, message):
+    with pytest.raises(liberty.LibertyError, match=message):
+        liberty.read_line_table(line_group(body))

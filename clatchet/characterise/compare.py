@@ -131,10 +131,10 @@ def entry(group, kind, name, slew, load, names=("slew", "load")):
 def line_entry(group, kind, name, slew):
     """An entry of a one-dimensional table of the clock slew, such as a pulse width."""
     found = one_table(group, kind, name, ("index_1", "values"))
-    index_1 = liberty.numbers(found.complex["index_1"][0])
-    values = liberty.numbers(found.complex["values"][0])
-    if len(values) != len(index_1):
-        raise CompareError(f"the {kind} table of {name} has {len(values)} values for {len(index_1)} index points")
+    try:
+        index_1, values = liberty.read_line_table(found)
+    except liberty.LibertyError as error:
+        raise CompareError(f"{name}: {error}")
     return values[position(index_1, slew, "clock slew")]
 
 

@@ -377,6 +377,18 @@ def read_table(group):
     return index_1, index_2, values
 
 
+def read_line_table(group):
+    """Index and values of a one-dimensional table group, such as a pulse width."""
+    missing = [key for key in ("index_1", "values") if key not in group.complex]
+    if missing:
+        raise LibertyError(f"{group.kind} has no {' or '.join(missing)}")
+    index_1 = numbers(group.complex["index_1"][0])
+    values = numbers(group.complex["values"][0])
+    if len(values) != len(index_1):
+        raise LibertyError(f"{group.kind} has {len(values)} values for {len(index_1)} index points")
+    return index_1, values
+
+
 def read(path):
     with open(path) as handle:
         top = parse(handle.read())

@@ -61,8 +61,7 @@ def checks(library, cell, point=CONSTRAINT_POINT):
                 for edge in ("rise", "fall"):
                     tables = timing.find(f"{edge}_constraint")
                     if tables:
-                        index_1 = liberty.numbers(tables[0].complex["index_1"][0])
-                        values = liberty.numbers(tables[0].complex["values"][0])
+                        index_1, values = liberty.read_line_table(tables[0])
                         found.append(("width", "posedge" if edge == "rise" else "negedge", None, name, related,
                                       values[point[1]], (index_1[point[1]],)))
     return found
