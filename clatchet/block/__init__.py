@@ -1,0 +1,1 @@
+"""The routed block: its netlist, its OpenROAD platform and its figures."""
