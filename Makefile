@@ -56,8 +56,18 @@ LIBCELLS ?=
 lib:
 	$(PYTHON) -m clatchet.characterise --out $(LIB) $(if $(LIBCELLS),--update $(addprefix --cell ,$(LIBCELLS)))
 
+# the routed block, through OpenROAD-flow-scripts on a platform of the project's views
+export FLOW_HOME ?= /opt/orfs/flow
+BLOCK = build/block
+BLOCK_FLOW = $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(abspath block/config.mk) \
+	WORK_HOME=$(abspath $(BLOCK)) RESULTS_DIR=$(abspath $(BLOCK))/results LOG_DIR=$(abspath $(BLOCK))/logs \
+	REPORTS_DIR=$(abspath $(BLOCK))/reports OBJECTS_DIR=$(abspath $(BLOCK))/objects NUM_CORES=$$(nproc)
 block:
-	@echo "block: the routed block is not built yet (signoff/pending, plan:block:micropipeline)"
+	$(PYTHON) -m clatchet.block.platform --out build/platform
+	rm -rf $(BLOCK)
+	start=$$(date +%s) && $(BLOCK_FLOW) finish && echo "$$(( $$(date +%s) - start )) $$(nproc)" > $(BLOCK)/flow_seconds
+	BLOCK_ODB=$(BLOCK)/results/6_final.odb BLOCK_NETLIST=$(BLOCK)/cells.v openroad -no_init -exit block/write_netlist.tcl > $(BLOCK)/logs/write_netlist.log
+	$(PYTHON) -m clatchet.block.figures --block $(BLOCK) --netlist $(BLOCK)/cells.v
 
 # the characteriser's tests simulate the extracted netlists
 pytest: venv
