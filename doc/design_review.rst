@@ -23,10 +23,13 @@ table names that part and its row in ``signoff/pending``.
      - high
      - A single block in ``block/`` grows with the library and instantiates
        every row cell that has devices.
-     - The routed block is not built yet. It will carry the test that fails
-       when a row cell of ``signoff/clatchet.toml`` has no instance in the
-       block netlist, and the ``routed`` check of ``signoff run``. The row in
-       ``signoff/pending`` is ``clatchet:routed``.
+     - ``tests/test_block_uses.py`` fails when a row cell of
+       ``signoff/clatchet.toml`` is neither instantiated in
+       ``block/micropipeline.v`` nor placed by the flow as tap or fill, with
+       a case that leaves the C-element out. The ``routed`` check of
+       ``signoff run`` passes on the Release 1 micropipeline, which uses all
+       eleven row cells. The clocked part of Release 2 is
+       ``plan:block:clocked``.
    * - R2, DNU latch wiring on Metal1 in 12 tracks
      - About 2.4 um of the 5.04 um height is left for both device widths. A
        slice passes one or two Metal1 tracks, and the busiest slice of the
@@ -134,9 +137,11 @@ table names that part and its row in ``signoff/pending``.
      - medium
      - The power grid of the block draws its followpins at the rail width of
        the template (0.26 um).
-     - The routed block is not built yet. It will carry the DRC of the routed
-       block in ``signoff run``. The row in ``signoff/pending`` is
-       ``clatchet:routed``.
+     - The block's ``pdn.tcl`` is written from the template's rail width,
+       and ``tests/test_block_platform.py`` compares the two. The DRC of the
+       routed block in ``signoff run`` is clean, and the fault
+       ``block_kit_followpins`` (0.44 um followpins) fails it on M1.b and
+       M1.e (26 places each in ``signoff run --only routed`` on a patched copy).
    * - R9, shared supplies multiply energy and pin capacitance
      - Copies on one supply add their switching events and load charges
        into one energy entry, and a shared input source multiplies the pin
@@ -232,9 +237,9 @@ of the changes that followed them.
        1.10 um by 0.13 um), and the narrower build keeps them.
      - The least-area faults of both fills; ``make fillcap`` measures each
        fill's capacitance and leakage on its extracted netlist and fails
-       beyond 40 % of the hand value. The Liberty with the leakage and the
-       placement in the routed block wait for their issues
-       (``plan:view:liberty``, ``plan:block:micropipeline``).
+       beyond 40 % of the hand value. The Liberty carries each fill's
+       leakage, and the routed block places 17 ``clatchet_fill_x16`` and 40
+       ``clatchet_fill_x4``, which ``routed`` of ``signoff run`` requires.
    * - R15, slices of one cell spaced for the ring closure
      - Four inverter slices packed at the 0.36 um a slice keeps from the ring
        closure need 5.04 um, where 0.21 um joints need 4.59 um.

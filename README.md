@@ -31,7 +31,7 @@ The template and the rules behind every number are described in `doc/template.md
 
 ## Set-up and use
 
-You need the ihp-sg13g2 kit under `PDK_ROOT` (default `/opt/pdk`), KLayout, Magic, Netgen, ngspice, Python 3.11 and the `signoff` command. On a fresh machine, two commands do all the set-up. Each creates the virtual environment `.venv` from `pyproject.toml` when it is missing.
+You need the ihp-sg13g2 kit under `PDK_ROOT` (default `/opt/pdk`), KLayout, Magic, Netgen, ngspice, OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME` (default `/opt/orfs/flow`), Icarus Verilog, Python 3.11 and the `signoff` command. On a fresh machine, two commands do all the set-up. Each creates the virtual environment `.venv` from `pyproject.toml` when it is missing.
 
 ```
 make          # builds every view: GDS, LEF, Verilog and the extracted netlists
@@ -53,9 +53,9 @@ make test     # runs the tests, builds every view and signs off
 | `make views` | runs `make lib` and copies the LEF, Liberty and Verilog just built over the committed `lef/`, `lib/` and `verilog/` |
 | `make narrow CELL=... SITES=...` | one cell at another width, for the least-area proof |
 | `make leastarea` | after `make signoff`, compares the rules that each least-area build broke with those `tests/cases/least_area.toml` names (design review R13) |
-| `make block` | not built yet, see `signoff/pending` |
+| `make block` | `build/block/`, the routed block through OpenROAD-flow-scripts, with its figures in `build/block/figures.json` |
 
-The committed `lef/`, `lib/` and `verilog/` must equal what the generator and the characteriser build (the Liberty within 1 %). After a change to the generator or the characteriser, run `make views` and commit the result.
+The committed `lef/`, `lib/` and `verilog/` must equal what the generator and the characteriser build (the Liberty within 1 %). After a change to the generator or the characteriser, run `make views` and commit the result. The cell datasheets, indexed in `doc/datasheets/README.md`, are drawn from these views, so after `make views` you regenerate them with `python -m clatchet.datasheet --out doc/datasheets`.
 
 ## Liberty
 
@@ -135,6 +135,40 @@ The second table sets the latch beside the kit's `sg13g2_dllrq_1` (a latch with 
 
 The latch is 17 % larger than the kit's, though it has no reset, because the rings make the row a third taller. Its delays are 8 % to 9 % longer, its setup is 10 % shorter and its least pulse width 10 % longer. Both holds are negative, so D may change up to 30 ps before the rising CK edge, against 66 ps for the kit's cell. The latch leaks a third as much as the kit's, and a D to Q cycle takes 2.16 times the energy, most of it on the falling edge (13.4 fJ of 15.1 fJ), the edge on which VDD charges sb, the node that drives the 0.74 um and 1.11 um output inverter. The C-element's energy rises steeply with load (11.8 to 38.9 fJ for the rising and 30.3 to 96.2 fJ for the falling output from 1 fF to 0.3 pF at 0.3294 ns). Its keeper is driven from Y, so the stack fights it for as long as the output edge lasts. `tests/test_celem_keeper_sim.py` feeds the keeper's PMOS from a source of its own in a copy of the extracted netlist and raises A at 0.3294 ns with B high. From 1 fF to 0.3 pF the charge drawn beyond the load's grows by 22.6 fC, and 21.7 fC of it passes through the keeper.
 
+## Routed block
+
+The library is proven in one routed block, `clatchet_micropipeline` in `block/`, which uses every row cell. It is a four-phase bundled-data Muller pipeline that moves four data bits through six stages. Each stage has a `clatchet_celem_x1` whose inputs are the request from the stage before and the inverted acknowledge from the stage after (through a `clatchet_inv_x1`). Its output, buffered by a `clatchet_buf_x2`, is the CK of the stage's `clatchet_latn_x1` latches, which are open while it is low and hold the word while it is high. Each request passes two `clatchet_inv_x1` before its C-element, because data through an open latch is about 0.06 ns a stage slower than a request through a C-element. The last stage also latches a constant frame code (`frame` = 10) from a `clatchet_tiehi` and a `clatchet_tielo`. The acknowledge to the sender and the request to the receiver each leave through a `clatchet_inv_x1` and a `clatchet_inv_x4`. The pipeline holds at most three words, as a four-phase pipeline of this kind holds one word in every other stage.
+
+| Port | Direction | Function |
+|---|---|---|
+| `req_in` | input | request of the sender, four-phase |
+| `d[3:0]` | input | data word, stable before `req_in` rises |
+| `ack_out` | output | acknowledge to the sender |
+| `req_out` | output | request to the receiver |
+| `q[3:0]` | output | data word, valid while `req_out` is high |
+| `frame[1:0]` | output | 10 with every word |
+| `ack_in` | input | acknowledge of the receiver |
+
+The block has no reset, because the library has no gate that could clear a C-element. At power-up its C-elements take any state, and the environment must drain it before use. The testbench `block/micropipeline_tb.v` sets the power-on state by forcing the acknowledge inverters low for 20 ns, then sends four words through a four-phase sender and receiver and checks their order, their values and the frame code. `tests/test_block_sim.py` runs it in Icarus Verilog with the specify delays of the typical Liberty.
+
+The netlist is structural Verilog written by `python -m clatchet.block.netlist`, since no synthesis tool maps logic onto C-elements. `make block` first assembles an OpenROAD platform in `build/platform/` from the kit's ihp-sg13g2 platform of OpenROAD-flow-scripts (technology LEF, KLayout technology, layer map, RC settings) and the project's own LEF, Liberty and GDS. It then runs the flow into `build/block/` with the netlist as given. The power grid draws the Metal1 followpins at the cells' 0.26 um rail width (design review R8), with Metal4 stripes 0.96 um wide every 9.6 um. The Metal1 and Metal2 tracks lie on the template's 0.42 um and 0.48 um pitches. `clatchet_tap` closes both ends of every row, and OpenROAD's `tapcell` places more in a checkerboard 19.2 um apart. The gaps are filled with `clatchet_fill_x16`, `_x4` and `_x1`, largest first, so every decoupling fill is placed. No kit cell is placed. A missing flow or kit platform stops `make block` with a message that names it.
+
+<!-- block figures: python -m clatchet.block.figures --readme -->
+
+The figures below come from `make block` on 2 cores (taskset -c 6,7) on 2026-12-23.
+
+| Figure | Value |
+|---|---|
+| Core area | 2612.7 um² (die 3715.9 um²) |
+| Utilisation | 52.2 % (cells and taps, fills excluded) |
+| Instances | 235 (62 logic, 173 taps and fills) |
+| Wirelength | 455 um with 216 vias after detailed routing |
+| Flow time | 31 s on 2 cores, against a budget of 360 s |
+
+<!-- end of block figures -->
+
+`signoff run` judges the block in its `routed` check (DRC and LVS of `build/block/results/6_final.gds`, and every row cell as now drawn). The fault `block_kit_followpins` draws the followpins 0.44 um wide, as the kit's platform does, and the block's DRC then fails on M1.b and M1.e.
+
 ## Sign-off
 
 `signoff` is a tool that the project needs. It judges every view against the kit's own DRC and LVS, and only a run whose last line reads `SIGNOFF PASS` counts as signed off. A run that ends `SIGNOFF OPEN` has failed only on the items listed in `signoff/pending`. That list also holds every cell, bench and fault of the plan that is not built yet, under the project's own `plan:` key, so no release is tagged while it holds a row.
@@ -170,11 +204,12 @@ The primitives are drawn with `klayout.db` from the rule values in `clatchet/tem
 
 | Folder | Contents |
 |---|---|
-| `clatchet/` | template, primitives (a module each), ring, cells, LEF writer, PCell library, capacity measure, wiring check, fill capacitance, least-area rule read, and the characteriser in `clatchet/characterise/` |
+| `clatchet/` | template, primitives (a module each), ring, cells, LEF writer, PCell library, capacity measure, wiring check, fill capacitance, least-area rule read, the characteriser in `clatchet/characterise/` and the routed block's netlist, platform and figures in `clatchet/block/` |
 | `klayout/` | the macro that registers the PCell library |
 | `cells/` | hand-written CDL netlists, Verilog function templates and the DNU latch's wiring plan |
 | `lef/`, `lib/`, `verilog/` | generated views, committed with their generator named |
 | `signoff/` | `clatchet.toml`, the locked limits and `pending` |
 | `tests/` | Python tests, `cases/` written by the project, `fixtures/` taken from elsewhere, `faults/` the patches that planted faults apply to a copy |
-| `doc/` | template, PDKMaster trial, design review table |
+| `block/` | the routed block's netlist, testbench, constraints and flow settings, and the project's platform settings |
+| `doc/` | template, cell datasheets, PDKMaster trial, design review table |
 | `scripts/` | the PDKMaster trial and the search that writes the DNU latch's wiring plan |
