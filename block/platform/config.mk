@@ -16,8 +16,6 @@ export MIN_BUF_CELL_AND_PORTS = clatchet_buf_x2 A Y
 export ABC_DRIVER_CELL = clatchet_buf_x2
 export ABC_LOAD_IN_FF = 6.0
 export DONT_USE_CELLS = clatchet_tap clatchet_fill_x1 clatchet_fill_x4 clatchet_fill_x16
-export TAP_CELL_NAME ?= clatchet_tap
-export FILL_CELLS ?= clatchet_fill_x16 clatchet_fill_x4 clatchet_fill_x1
 
 # floorplan
 export PLACE_SITE = clatchet_site

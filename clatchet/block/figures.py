@@ -11,7 +11,6 @@ METRICS = {
     "die_area_um2": ("6_report.json", "finish__design__die__area"),
     "utilisation": ("6_report.json", "finish__design__instance__utilization"),
     "cell_area_um2": ("6_report.json", "finish__design__instance__area"),
-    "fill_instances": ("6_report.json", "finish__design__instance__count__class:fill_cell"),
     "wirelength_um": ("5_2_route.json", "detailedroute__route__wirelength"),
     "vias": ("5_2_route.json", "detailedroute__route__vias"),
     "placed_wirelength_um": ("5_1_grt.json", "globalroute__route__wirelength__estimated"),
