@@ -14,6 +14,7 @@ from clatchet.primitives.params import parse_width
 from clatchet.primitives.ring_tie import RingTie
 from clatchet.primitives.slice import RAILS, draw_row, right_edge, layout
 from clatchet.ring import closure_gaps, draw_ring, inner_contact_positions
+from clatchet.pins import land_pins
 
 CELLS = {
     "clatchet_inv_x1": {
@@ -61,12 +62,10 @@ CELLS = {
     },
     "clatchet_celem_x1": {
         # the inverting C-element drives the stack node s, the output inverter drives Y, and a keeper of
-        # the kit's narrowest finger holds s from Y; B's head lies too close to s for a landing, so a spur
-        # carries it up to track 10
+        # the kit's narrowest finger holds s from Y
         "slices": [("c_element", {"W": "0.74u", "nf": "1", "drive": "1"}, {"A": "A", "B": "B", "Y": "s"}),
                    ("inverter", {"W": "0.15u", "nf": "1", "drive": "1"}, {"A": "Y", "Y": "s"}),
                    ("inverter", {"W": "0.74u", "nf": "1", "drive": "1"}, {"A": "s", "Y": "Y"})],
-        "wires": {"s": "m1:2", "Y": "m1:9", "B": "m1:10"},
         "ports": ["A", "B", "Y", "VDD", "VSS"],
         "outputs": ["Y"],
         "function": "C-element",
@@ -82,7 +81,6 @@ CELLS = {
                     {"A": "sb", "Y": "s", "CK": "CK", "CKB": "ckb"}),
                    ("inverter", {"W": "0.3u", "nf": "1", "drive": "1"}, {"A": "s", "Y": "sb"}),
                    ("inverter", {"W": "0.74u", "nf": "1", "drive": "1"}, {"A": "sb", "Y": "Q"})],
-        "wires": {"CK": "m1:2", "ckb": "m1:9", "s": "poly:middle", "sb": "m1:1"},
         "nodes": ["s"],
         "ports": ["D", "CK", "Q", "VDD", "VSS"],
         "outputs": ["Q"],
@@ -158,7 +156,7 @@ class Instance:
         columns = []
         for column in self.item.columns():
             nmos, pmos = self.net(column.nmos), self.net(column.pmos)
-            columns.append(replace(column, nmos=nmos, pmos=pmos, split=column.split and nmos != pmos))
+            columns.append(replace(column, nmos=nmos, pmos=pmos, split=column.split and nmos != pmos, owner=self))
         return columns
 
 
@@ -202,14 +200,6 @@ def row_columns(slices):
     return columns
 
 
-def row_joins(slices, wires=None):
-    joins = {}
-    for item in slices:
-        joins.update(item.joins)
-    joins.update(wires or {})
-    return joins
-
-
 def required_width(slices):
     """Width in um that the slices need between the two ring closures, side by side."""
     if not slices:
@@ -249,7 +239,7 @@ def check_sites(sites):
 
 
 def draw_slices(slices, sites=None, natural=None, solid=False, inner_contacts=None, ports=None, wires=None,
-                nodes=None):
+                nodes=None, weights=None):
     """Slices side by side inside both rings.
 
     At the natural width the row is centred and every pin gets a landing for
@@ -282,14 +272,24 @@ def draw_slices(slices, sites=None, natural=None, solid=False, inner_contacts=No
     pins = set(ports or []) - {"VDD", "VSS"}
     if not ports:
         pins = {pin for item in slices for pin in item.pins}
-    placed, _ = draw_row(drawing, row_columns(slices), row_joins(slices, wires), left=left, pins=pins,
-                         spurs=set(wires or {}))
+    placed, _, open_nets = draw_row(drawing, row_columns(slices), wires, left=left, pins=pins)
     check_ring_ties(placed, width)
+    drawing.placed = placed
+    drawing.slice_shapes = len(drawing.shapes)
+    if open_nets:
+        drawing.routes = route(drawing, placed, open_nets, weights=weights, sides=not packed)
     if not packed and ports:
         land_pins(drawing, sorted(pins))
     for net in nodes or ():
         label_node(drawing, net)
     return drawing
+
+
+def route(drawing, placed, nets, **options):
+    # the router needs networkx, which a single slice, as the PCells draw it, never does
+    from clatchet.router import route as route_nets
+
+    return route_nets(drawing, placed, nets, **options)
 
 
 def check_ring_ties(placed, width):
@@ -329,62 +329,8 @@ def draw_fill(banks, sites):
         columns = bank.columns()
         need = right_edge(layout(columns)[-1])
         left = lefts[index] if index == 0 else rights[index] - need
-        draw_row(drawing, columns, {}, left=left)
+        draw_row(drawing, columns, left=left)
     return drawing
-
-
-# Pin landings
-
-VIA_HALF_X = t.VIA1_SIZE / 2 + t.VIA1_ENCLOSURE      # 0.105
-VIA_HALF_Y = t.VIA1_SIZE / 2 + t.VIA1_ENDCAP         # 0.145
-EDGE_KEEP = t.M1_SPACE / 2                           # metal keeps half a space from the cell's sides
-
-
-def land_pins(drawing, nets):
-    """Give every pin a Via1 landing at a site centre on a track, joined to its metal on that track."""
-    labels = []
-    for net in nets:
-        found = find_landing(drawing, net)
-        if found is None:
-            raise CellError(f"pin {net} has no clean Via1 landing on a Metal2 track")
-        boxes, x, y = found
-        for box in boxes:
-            drawing.box("Metal1", *box, net=net)
-        labels.append((net, x, y))
-    drawing.labels = [label for label in drawing.labels if label[0] not in nets] + labels
-
-
-def find_landing(drawing, net):
-    own = drawing.region("Metal1", net=net)
-    others = drawing.region("Metal1", exclude=net)
-    half = t.M1_WIDTH / 2
-    candidates = []
-    for track in range(1, t.TRACKS - 1):
-        y = t.track_y(track)
-        line = db.Region(db.Box(dbu(0), dbu(y - half), dbu(drawing.width), dbu(y + half)))
-        crossing = own & line
-        if crossing.is_empty():
-            continue
-        for site in range(int(round(drawing.width / t.SITE_WIDTH))):
-            x = t.site_centre(site)
-            boxes = [polygon.bbox() for polygon in crossing.each()]
-            box = min(boxes, key=lambda item: abs(x - (item.left + item.right) / 2000))
-            candidates.append((abs(x - (box.left + box.right) / 2000), abs(track - 5.5), track, x, y, box))
-    for _, _, track, x, y, box in sorted(candidates, key=lambda item: item[:4]):
-        target = (box.left + box.right) / 2000
-        pad = (x - VIA_HALF_X, y - VIA_HALF_Y, x + VIA_HALF_X, y + VIA_HALF_Y)
-        # the stub is as tall as the pad, so no notch is left between pad and pin
-        stub = (min(x, target), y - VIA_HALF_Y, max(x, target), y + VIA_HALF_Y)
-        shapes = db.Region()
-        for left, bottom, right, top in (pad, stub):
-            shapes.insert(db.Box(dbu(left), dbu(bottom), dbu(right), dbu(top)))
-        bbox = shapes.bbox()
-        if bbox.left < dbu(EDGE_KEEP) or bbox.right > dbu(drawing.width - EDGE_KEEP):
-            continue
-        if not (shapes.sized(dbu(t.M1_SPACE) - 1) & others).is_empty():
-            continue
-        return [pad, stub], x, y
-    return None
 
 
 def write_gds(name, path, sites=None):
@@ -394,5 +340,8 @@ def write_gds(name, path, sites=None):
     cell = layout_.create_cell(name)
     drawing.write(layout_, cell)
     os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
-    layout_.write(path)
+    # no time stamps, so that one source always gives the same bytes
+    options = db.SaveLayoutOptions()
+    options.gds2_write_timestamps = False
+    layout_.write(path, options)
     return drawing

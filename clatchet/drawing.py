@@ -30,6 +30,8 @@ class Drawing:
         self.shapes = []
         self.labels = []
         self.node_labels = []
+        self.placed = []
+        self.routes = {}
 
     def box(self, layer, x1, y1, x2, y2, net=None):
         if layer not in LAYERS:

@@ -26,6 +26,7 @@ M1_WIDTH = 0.16             # M1.a
 M1_SPACE = 0.18             # M1.b
 M1_ENDCAP = 0.05            # M1.c1
 M1_AREA = 0.09              # M1.d
+M1_WIDE_WIDTH = 0.30        # M1.e, metal wider than this keeps 0.22 um over a run beyond 1.0 um
 VIA1_SIZE = 0.19            # V1.a
 VIA1_ENCLOSURE = 0.01       # V1.c
 VIA1_ENDCAP = 0.05          # V1.c1
@@ -126,10 +127,20 @@ PMOS_FIELD_TOP = HEIGHT - STRIP_WIDTH / 2 - GATE_TO_ACT     # 4.82
 RUN_PITCH = GATE_LENGTH + GATE_SPACE                        # 0.31
 
 
+# Cell router grid: Metal1 columns and GatPoly runs at their least legal pitch
+COLUMN_PITCH = M1_WIDTH + M1_SPACE                          # 0.34 M1.a plus M1.b
+M1_SIDE_KEEP = M1_SPACE / 2                                 # 0.09 metal to a cell side, half of M1.b
+POLY_SIDE_KEEP = CLOSURE_WIDTH + GATE_TO_ACT                # 0.22 GatPoly to a cell side, as from a closure
+ROUTER_ITERATIONS = 40                                      # negotiated-congestion passes before a route fails
+MIDDLE_RUN_BOTTOMS = tuple(INNER_PTAP_TOP + GATE_TO_ACT + index * RUN_PITCH for index in range(MIDDLE_RUNS))
+
+
 # derived values to the precision of the grid
 for _name, _value in list(globals().items()):
     if _name.isupper() and isinstance(_value, float):
         globals()[_name] = round(_value, 4)
+    elif _name.isupper() and isinstance(_value, tuple) and all(isinstance(item, float) for item in _value):
+        globals()[_name] = tuple(round(item, 4) for item in _value)
 
 
 def track_y(index):

@@ -37,8 +37,11 @@ table names that part and its row in ``signoff/pending``.
      - high
      - The template document records the pass capacity of each primitive
        slice, and the slice order and net assignment of the DNU latch are
-       checked against it before the template is frozen. If no order fits,
-       the DNU latch becomes a double-height cell on the same site.
+       checked against it before the template is frozen. A double-height
+       latch was ruled out, because the block's Metal1 followpin over the
+       shared middle rail leaves only Metal2 to cross it, and the cells draw
+       no Metal2. The latch's wiring moves from the plan model to the cell
+       router (R18 to R22).
      - ``clatchet.capacity`` measures the passes of every drawn slice, and
        the template document gives the table. The slices were redesigned:
        sources tie to the outer ring strips through diffusion, each half has
@@ -50,9 +53,11 @@ table names that part and its row in ``signoff/pending``.
        wiring plan in ``cells/clatchet_dnulatn_x1.wiring.toml`` is checked by
        ``tests/test_wiring.py`` against the measured passes and pin reaches.
        The best plan found gives every element a spare but keeps 7 faults
-       where nets that start at drains cannot reach their pins, so the test
-       is kept as an expected failure and the row
-       ``plan:template:capacity`` stays in ``signoff/pending``.
+       where nets that start at drains cannot reach their pins, because in
+       the plan model a net changes layer only at a pin. The test is kept as
+       an expected failure, as a record of the plan model until the DNU latch
+       is routed, and the row ``plan:template:capacity`` stays in
+       ``signoff/pending``.
    * - R3, latch-up rules on uncontacted inner ring strips
      - A ring contacted only on its outer strips breaks LU.d from about 7 um
        of width, and the DNU latch and the clock gate are wider than that.
@@ -328,3 +333,109 @@ periods of CK0 and CK1.
      - ``tests/test_least_area.py`` checks that the packed span of each
        slice cell exceeds its width less one site, and the least-area fault
        of ``clatchet_inv_x1`` in ``signoff run`` is caught by pSD.d.
+
+Review of the cell router
+-------------------------
+
+R18 to R22 came from a review of the plan that moves the DNU latch's wiring
+from the plan model to a cell router on Metal1 and GatPoly. The figures in the
+last column come from the runs of the commit that added the cell router.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 26 7 27 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R18, a via on the track grid breaks the rules where the latch needs it
+     - In the middle gap (2.05 to 2.63 um) Cnt.e and Gat.d allow a Cont
+       centre only from 2.27 to 2.41 um, where no run centre or Metal1 track
+       lies. In the NMOS field of a C-element at W 0.44 um only track 1 is in
+       reach, and its pad covers both field runs beneath it.
+     - high
+     - The router changes layer only through the via library of
+       ``clatchet/router/vias.py``. For each slice kind it derives from the
+       rules every legal Cont place with its GatPoly and Metal1 pads, the
+       runs that it joins, the runs and tracks that it blocks and its
+       clearance to the gates. The middle vias sit off the track grid at
+       y = 2.27 um (track 5, lower run) and 2.41 um (track 6, upper run), and
+       the narrow C-element reaches track 2 through a field via at
+       y = 0.80 um.
+     - ``test_every_via_kind_is_drawn_beside_its_slice_and_is_clean_in_the_kits_drc``
+       in ``tests/test_router.py`` draws the 174 vias of the 17 slice kinds
+       of ``clatchet.capacity.TABLE`` beside their slices, each in a cell
+       four sites wider, and runs the kit's DRC on them in one layout, which
+       reported 0 violations. Unit tests in the same file check the middle
+       places and the narrow C-element's field vias. The DNU latch's ``drc``
+       will carry the finding once the latch is drawn.
+   * - R19, the proof cells exercise none of the latch's risky shapes
+     - ``clatchet_celem_x1`` and ``clatchet_latn_x1`` use outer-tied slices
+       with no field runs and closure ties only, so both can pass while every
+       field via, endcap join and strap tie of the latch fails.
+     - medium
+     - A test-only proof row of the latch's own slices,
+       ``tests/cases/router/proof_row.toml`` with its CDL, 18 sites
+       (8.64 um) wide, holds inner-tied C-elements at W 0.44 um, two
+       inverters and a transmission gate at 0.30 um, and one NMOS-strap and
+       one PMOS-strap ring tie. Per-net weights send n1 from Metal1 through an
+       NMOS field via and past the NMOS strap tie on a field run, n3 past the
+       PMOS strap tie on a PMOS field run, n2 onto the lower middle run and
+       EN onto the upper one.
+     - ``test_proof_row_draws_every_via_kind_and_passes_each_strap_tie`` and
+       ``test_proof_row_is_clean_in_the_kits_drc_and_matches_its_cdl`` in
+       ``tests/test_router.py``. The proof row was clean in the kit's DRC
+       and matched its CDL in the kit's LVS (14 devices). The routed
+       C-element (8 devices) and latch (12 devices) matched their CDL, and
+       the kit's DRC without density found no violation in any of the eleven
+       row cells.
+   * - R20, the routed latch changes from run to run
+     - The netlist has a symmetry that fixes Q, so at least four orders share
+       the least cut of 7 and CP-SAT may return any of them. Python's string
+       hashing reorders a set of the latch's nets under PYTHONHASHSEED 1, 2
+       and 3, so ``[[rebuilt]]`` fails on some runs and not on others.
+     - medium
+     - The router takes the nets in sorted order, breaks ties by the
+       coordinates of the grid nodes and ends after at most 40 passes, a
+       count fixed in ``clatchet/template.py``. The GDS is written without
+       time stamps.
+       The DNU latch's element order is to be committed source (R21).
+     - ``test_routed_cell_is_the_same_under_two_hash_seeds`` in
+       ``tests/test_router.py`` builds ``clatchet_latn_x1`` under
+       PYTHONHASHSEED 1 and 2 and compares the GDS bytes, which were the
+       same. ``test_landings_do_not_depend_on_the_hash_seed`` in
+       ``tests/test_pin_access.py`` compares the latch's pin landings in the
+       same way.
+   * - R21, ring ties have no spare where the latch needs them
+     - Between the slices beside it a closure passes 7 resources and an NMOS
+       strap 7, while the committed order carries 7 nets at two ties. The
+       plan checker reports a spare of 5 because it measures the tie alone.
+     - medium
+     - CP-SAT places the ring ties together with the element order (one
+       worker, a fixed seed and a count limit), each tie's cut counted from
+       its neighbours with a spare, and a script writes the order into the
+       repository as source. The tie pitch is the smaller of the latch-up
+       limit and a hand figure for the source current along the inner strips.
+     - Not built yet. The order script's tests and the DNU latch's ``drc``
+       will carry it. The row in ``signoff/pending`` is
+       ``plan:router:element_order``.
+   * - R22, two Via1 access points asked only of routed cells
+     - In the committed LEFs every signal pin of ``clatchet_inv_x1``,
+       ``clatchet_inv_x4``, ``clatchet_buf_x2``, ``clatchet_tiehi`` and
+       ``clatchet_tielo`` had one Via1 site on a Metal2 track (the A pin of
+       ``clatchet_inv_x1`` only at x = 0.24 um, y = 2.10 um). The block's
+       Metal2 tracks lay on the site edges, off every landing.
+     - low
+     - ``clatchet/pins.py`` gives every signal pin of every row cell at least
+       two Via1 landings. A landing is a Metal1 pad of 0.21 by 0.29 um, in
+       either orientation, on a crossing of a Metal1 track (y = k × 0.42 um)
+       with a Metal2 track at a site centre (x = 0.24 + k × 0.48 um, the
+       Metal2 pitch of the kit's tech LEF). The block's ``make_tracks`` puts
+       the Metal2 tracks at the site centres (``-x_offset 0.24``).
+     - ``tests/test_pin_access.py`` counts the landings of every signal pin
+       in every LEF of ``lef/``, reads the Metal2 pitch of the kit's tech
+       LEF, and lands the pins of each logic cell and reads them back from
+       its LEF. ``tests/test_block_platform.py`` checks the offset of the
+       Metal2 tracks.

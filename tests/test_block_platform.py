@@ -74,6 +74,17 @@ def test_tracks_follow_the_template():
         assert float(words[words.index("-y_offset") + 1]) == 0
 
 
+def test_metal2_tracks_on_site_centres():
+    print("checking that the Metal2 tracks lie on the site centres (R22)")
+    line = next(line for line in platform.make_tracks().splitlines() if line.startswith("make_tracks Metal2 "))
+    words = line.split()
+    offset = float(words[words.index("-x_offset") + 1])
+    pitch = float(words[words.index("-x_pitch") + 1])
+    assert offset == template.SITE_WIDTH / 2 == 0.24
+    for index in range(4):
+        assert round(offset + index * pitch, 3) == template.site_centre(index)
+
+
 def test_followpins_at_the_rail_width():
     print("checking the followpin width against the template's rail (R8)")
     line = next(line for line in platform.pdn().splitlines() if "-followpins" in line)

@@ -4,7 +4,8 @@ import klayout.db as db
 import pytest
 
 from clatchet import template as t
-from clatchet.cells import CELLS, CellError, draw, find_landing
+from clatchet.cells import CELLS, CellError, draw
+from clatchet.pins import fits, landings
 from clatchet.drawing import Drawing, dbu
 from clatchet.ring import draw_ring
 
@@ -28,27 +29,9 @@ def test_signal_pins_land_on_metal2_tracks(name):
         assert (x / t.SITE_WIDTH - 0.5) == pytest.approx(round(x / t.SITE_WIDTH - 0.5)), net
         assert y / t.M1_PITCH == pytest.approx(round(y / t.M1_PITCH)), net
         assert 1 <= round(y / t.M1_PITCH) <= t.TRACKS - 2, net
-        half = t.VIA1_SIZE / 2
         pad = drawing.region("Metal1", net=net)
-        via = Drawing(drawing.width)
-        via.box("Metal1", x - half - t.VIA1_ENCLOSURE, y - half - t.VIA1_ENDCAP,
-                x + half + t.VIA1_ENCLOSURE, y + half + t.VIA1_ENDCAP)
-        assert (via.region("Metal1") - pad).is_empty(), f"{net} has no full Via1 landing at ({x}, {y})"
-
-
-# Refuse a landing that would break M1.b
-@pytest.mark.parametrize("gap, found", [(t.M1_SPACE, True), (t.M1_SPACE - t.GRID, False)])
-def test_landing_beside_other_metal(gap, found):
-    width = 0.96
-    drawing = Drawing(width)
-    draw_ring(drawing, width)
-    drawing.box("Metal1", 0.16, 1.0, 0.32, 3.0, net="A")
-    pad_right = t.site_centre(0) + t.VIA1_SIZE / 2 + t.VIA1_ENCLOSURE
-    drawing.box("Metal1", pad_right + gap, 0.6, pad_right + gap + 0.16, 4.4, net="B")
-    landing = find_landing(drawing, "A")
-    assert (landing is not None) is found
-    if found:
-        assert landing[1] == t.site_centre(0)
+        assert fits(pad, dbu(x), dbu(y)), f"{net} has no full Via1 landing at ({x}, {y})"
+        assert len(landings(pad, drawing.width)) >= 2, f"{net} has fewer than two Via1 landings"
 
 
 # Reject an unknown cell and a bad width

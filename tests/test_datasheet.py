@@ -70,21 +70,21 @@ def test_every_sheet_says_it_is_generated(root):
 
 def test_inverter_delay_is_the_one_in_the_liberty_text(root):
     # cell_rise of clatchet_inv_x1, A to Y, in lib/clatchet_typ_1p20V_25C.lib: the fourth row (input slew
-    # 0.3294 ns) reads "0.0662725, 0.208373, 0.261801, 0.334255, ...", and its fourth value is at 0.0648 pF
-    by_hand = 0.334255
+    # 0.3294 ns) reads "0.066987, 0.208658, 0.262037, 0.334484, ...", and its fourth value is at 0.0648 pF
+    by_hand = 0.334484
     text = datasheet.sheets(root)["clatchet_inv_x1.md"]
     assert f"`{TYPICAL}` (typ)" in text.split("## Delay and transition\n", 1)[1].split("\n|", 1)[0]
     rows = [row for row in sheet_rows(text, "Delay and transition")
             if row[:4] == ["A to Y", "Y rises", "0.3294", "0.0648"]]
     assert len(rows) == 1
-    assert rows[0][4] == "0.3343"
+    assert rows[0][4] == "0.3345"
     assert float(rows[0][4]) == pytest.approx(by_hand, abs=5e-5)
 
 
 def test_latch_constraints_and_celem_without_them(root):
     found = datasheet.sheets(root)
     rows = sheet_rows(found["clatchet_latn_x1.md"], "Constraints")
-    assert ["Setup of D before CK rises", "D rises", "0.0186", "0.0186", "0.0840", "0.1400"] in rows
+    assert ["Setup of D before CK rises", "D rises", "0.0186", "0.0186", "0.0820", "0.1360"] in rows
     assert "holds a setup, hold or pulse-width table" in found["clatchet_celem_x1.md"]
 
 
@@ -98,11 +98,11 @@ def test_a_liberty_without_a_cell_fails_naming_it(root, tmp_path):
 
 
 @pytest.mark.parametrize("source, cell, old, new, message", [
-    (TYPICAL, "clatchet_inv_x1", "0.0662725, 0.208373, 0.261801, 0.334255",
-     "0.0662725, 0.208373, 0.261801, 0.33o255", "cell_rise: '0.33o255' is no number"),
-    (TYPICAL, "clatchet_inv_x1", '            "0.0662725, 0.208373, 0.261801, 0.334255, 0.45441, 0.65451, 0.987845", \\\n',
+    (TYPICAL, "clatchet_inv_x1", "0.066987, 0.208658, 0.262037, 0.334484",
+     "0.066987, 0.208658, 0.262037, 0.33o484", "cell_rise: '0.33o484' is no number"),
+    (TYPICAL, "clatchet_inv_x1", '            "0.066987, 0.208658, 0.262037, 0.334484, 0.454647, 0.654754, 0.988095", \\\n',
      "", "cell_rise has 42 values for a 7 by 7 table"),
-    (SLOW, "clatchet_latn_x1", 'values ("0.191, 0.712, 1.397")', 'values ("0.191, 0.712")',
+    (SLOW, "clatchet_latn_x1", 'values ("0.183, 0.696, 1.359")', 'values ("0.183, 0.696")',
      "fall_constraint has 2 values for 3 index points"),
     (SLOW, "clatchet_buf_x2", "cell_leakage_power : 903.964;", "cell_leakage_power : 903.9.64;",
      "cell_leakage_power '903.9.64' is no number"),

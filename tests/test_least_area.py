@@ -78,8 +78,14 @@ def test_narrower_build_draws(name):
     sites = natural_sites(name)
     natural, narrow = draw(name), draw(name, sites - 1)
     assert narrow.width == pytest.approx((sites - 1) * t.SITE_WIDTH)
-    assert narrow.region("GatPoly").area() == natural.region("GatPoly").area()
+    # the same slices; the router's GatPoly may take another path in the narrower cell
+    assert slice_poly(narrow) == pytest.approx(slice_poly(natural), abs=1e-6)
     assert narrow.region("prBoundary").bbox().right == round(narrow.width * 1000)
+
+
+def slice_poly(drawing):
+    shapes = drawing.shapes[:getattr(drawing, "slice_shapes", len(drawing.shapes))]
+    return sum((x2 - x1) * (y2 - y1) for layer, (x1, y1, x2, y2), _ in shapes if layer == "GatPoly")
 
 
 def device_left(drawing):

@@ -10,7 +10,7 @@ module clatchet_buf_x2 (A, Y);
 
   specify
     // lib/clatchet_typ_1p20V_25C.lib, input slew 0.3294 ns, load 0.1296 pF
-    (A => Y) = (0.3265, 0.2989);
+    (A => Y) = (0.3266, 0.2990);
   endspecify
 endmodule
 `endcelldefine

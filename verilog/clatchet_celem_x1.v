@@ -24,9 +24,9 @@ module clatchet_celem_x1 (A, B, Y);
 
   specify
     // lib/clatchet_typ_1p20V_25C.lib, input slew 0.3294 ns, load 0.0648 pF
-    (A => Y) = (0.4188, 0.6118);
+    (A => Y) = (0.4172, 0.6085);
     // lib/clatchet_typ_1p20V_25C.lib, input slew 0.3294 ns, load 0.0648 pF
-    (B => Y) = (0.4388, 0.6399);
+    (B => Y) = (0.4370, 0.6366);
   endspecify
 endmodule
 `endcelldefine

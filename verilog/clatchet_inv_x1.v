@@ -10,7 +10,7 @@ module clatchet_inv_x1 (A, Y);
 
   specify
     // lib/clatchet_typ_1p20V_25C.lib, input slew 0.3294 ns, load 0.0648 pF
-    (A => Y) = (0.3343, 0.3017);
+    (A => Y) = (0.3345, 0.3019);
   endspecify
 endmodule
 `endcelldefine

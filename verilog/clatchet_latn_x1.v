@@ -23,15 +23,15 @@ module clatchet_latn_x1 (D, CK, Q);
 
   specify
     // lib/clatchet_typ_1p20V_25C.lib, input slew 0.3294 ns, load 0.0648 pF
-    (D => Q) = (0.4840, 0.4398);
+    (D => Q) = (0.4751, 0.4304);
     // lib/clatchet_typ_1p20V_25C.lib, input slew 0.3294 ns, load 0.0648 pF
-    (negedge CK => (Q : D)) = (0.5125, 0.4718);
+    (negedge CK => (Q : D)) = (0.5001, 0.4630);
     // lib/clatchet_typ_1p20V_25C.lib, data slew 0.6408 ns, clock slew 0.6408 ns
-    $setuphold(posedge CK, posedge D, 0.6860, -0.5080);
+    $setuphold(posedge CK, posedge D, 0.6840, -0.5040);
     // lib/clatchet_typ_1p20V_25C.lib, data slew 0.6408 ns, clock slew 0.6408 ns
-    $setuphold(posedge CK, negedge D, 0.2780, -0.2180);
+    $setuphold(posedge CK, negedge D, 0.2720, -0.2120);
     // lib/clatchet_typ_1p20V_25C.lib, clock slew 0.6408 ns
-    $width(negedge CK, 0.5120);
+    $width(negedge CK, 0.4980);
   endspecify
 endmodule
 `endcelldefine

@@ -53,9 +53,10 @@ def kit_platform(flow_home):
 def make_tracks():
     pitch_x = template.SITE_WIDTH
     pitch_y = template.M1_PITCH
+    centre = round(template.SITE_WIDTH / 2, 3)
     lines = [
         f"make_tracks Metal1 -x_offset 0 -x_pitch {pitch_x} -y_offset 0 -y_pitch {pitch_y}",
-        f"make_tracks Metal2 -x_offset 0 -x_pitch {pitch_x} -y_offset 0 -y_pitch {pitch_y}",
+        f"make_tracks Metal2 -x_offset {centre} -x_pitch {pitch_x} -y_offset 0 -y_pitch {pitch_y}",
     ]
     lines += [f"make_tracks {layer}" for layer in ("Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")]
     return "# Routing tracks on the clatchet template's pitches\n" + "\n".join(lines) + "\n"

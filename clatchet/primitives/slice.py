@@ -291,17 +291,23 @@ def contact_column(group, half):
     return group[0]
 
 
-def draw_row(drawing, columns, joins, left=0.0, pins=(), spurs=()):
-    """Draw placed columns between the rings, label the pins and return the features of every net.
+def draw_row(drawing, columns, wires=None, left=0.0, pins=()):
+    """Draw placed columns between the rings, label the pins and return the placed columns, the features of
+    every net and the nets that join several slices and are left to the cell router.
 
-    A net named in spurs is drawn on its channel even with one feature, so a
-    pin crowded by its neighbours reaches a track where it can land.
+    A net of several columns in one slice is joined on the channel of that
+    slice's join table. A net that wires names is drawn on its channel even
+    with one feature, so a pin crowded by its neighbours reaches a track where
+    it can land.
     """
+    wires = wires or {}
     placed = layout(columns, left)
     features = {}
+    owners = {}
 
-    def feature(net, x, kind):
+    def feature(net, x, kind, owner):
         features.setdefault(net, []).append((round(x, 4), kind))
+        owners.setdefault(net, []).append(owner)
 
     # bands, ties and drains
     for index, column in enumerate(placed):
@@ -333,7 +339,7 @@ def draw_row(drawing, columns, joins, left=0.0, pins=(), spurs=()):
                 drawing.box("Activ", column.x - HALF_TIE, t.PMOS_BOTTOM + t.KIT_MIN_WIDTH, column.x + HALF_TIE, t.HEIGHT)
         else:
             draw_drain(drawing, column, placed, index)
-            feature(column.nmos, column.x, "drain")
+            feature(column.nmos, column.x, "drain", column.owner)
 
     # gates, head bars and head contacts
     for column in placed:
@@ -342,9 +348,9 @@ def draw_row(drawing, columns, joins, left=0.0, pins=(), spurs=()):
         owner = column.owner
         length = t.GATE_LENGTH / 2
         drawing.box("GatPoly", column.x - length, t.NMOS_TOP - owner.width - t.GATE_ENDCAP,
-                    column.x + length, t.NMOS_TOP + t.GATE_TO_ACT)
+                    column.x + length, t.NMOS_TOP + t.GATE_TO_ACT, net=column.nmos)
         drawing.box("GatPoly", column.x - length, t.PMOS_BOTTOM - t.GATE_TO_ACT,
-                    column.x + length, t.PMOS_BOTTOM + owner.pmos_width + t.GATE_ENDCAP)
+                    column.x + length, t.PMOS_BOTTOM + owner.pmos_width + t.GATE_ENDCAP, net=column.pmos)
     pad = t.HEAD_SIZE / 2
     heads = {}
     for half, head_y in (("nmos", t.NMOS_HEAD_Y), ("pmos", t.PMOS_HEAD_Y)):
@@ -352,40 +358,52 @@ def draw_row(drawing, columns, joins, left=0.0, pins=(), spurs=()):
             # the bar covers every finger's full length, so each gate keeps its endcap (Gat.c)
             low = min(min(head_x(column, half) - pad, column.x - t.GATE_LENGTH / 2) for column in group)
             high = max(max(head_x(column, half) + pad, column.x + t.GATE_LENGTH / 2) for column in group)
-            drawing.box("GatPoly", low, head_y - pad, high, head_y + pad)
+            drawing.box("GatPoly", low, head_y - pad, high, head_y + pad, net=getattr(group[0], half))
             chosen = contact_column(group, half)
             x = head_x(chosen, half)
             contact = t.CONT_SIZE / 2
             drawing.box("Cont", x - contact, head_y - contact, x + contact, head_y + contact)
             heads.setdefault(round(x, 4), {})[half] = getattr(chosen, half)
+            heads[round(x, 4)].setdefault("owner", chosen.owner)
             if chosen.split:
                 heads[round(x, 4)]["cross"] = True
 
     # head metal: a strap across the middle, a pad, or a strap to a rail
     wire = t.WIRE_WIDTH / 2
-    for x, nets in sorted(heads.items()):
-        nmos, pmos = nets.get("nmos"), nets.get("pmos")
+    for x, nets in sorted(heads.items(), key=lambda item: item[0]):
+        nmos, pmos, owner = nets.get("nmos"), nets.get("pmos"), nets["owner"]
         if nmos is not None and nmos == pmos or nets.get("cross"):
             # a split gate's one-half net still crosses the middle, so it can be reached from either side
             net = nmos if nmos is not None else pmos
             drawing.box("Metal1", x - wire, NMOS_HEAD_BOTTOM, x + wire, PMOS_HEAD_TOP, net=net)
-            feature(net, x, "gate")
+            feature(net, x, "gate", owner)
             continue
         if nmos == "VDD":
             drawing.box("Metal1", x - wire, NMOS_HEAD_BOTTOM, x + wire, t.HEIGHT, net="VDD")
         elif nmos is not None:
             drawing.box("Metal1", x - wire, NMOS_HEAD_BOTTOM, x + wire, NMOS_PAD_TOP, net=nmos)
-            feature(nmos, x, "nmos")
+            feature(nmos, x, "nmos", owner)
         if pmos == "VSS":
             drawing.box("Metal1", x - wire, 0, x + wire, PMOS_HEAD_TOP, net="VSS")
         elif pmos is not None:
             drawing.box("Metal1", x - wire, PMOS_PAD_BOTTOM, x + wire, PMOS_HEAD_TOP, net=pmos)
-            feature(pmos, x, "pmos")
+            feature(pmos, x, "pmos", owner)
 
-    # joins of nets with several features, and spurs that carry a one-feature net to its channel
+    # joins inside a slice, hand-given wires, and nets across slices for the router
+    routed = []
     for net, items in features.items():
-        if net in RAILS or (len(items) < 2 and net not in spurs):
+        if net in RAILS:
             continue
+        if net in wires:
+            draw_join(drawing, net, sorted(items), wires[net])
+            continue
+        slices = {id(owner) for owner in owners[net]}
+        if len(slices) > 1:
+            routed.append(net)
+            continue
+        if len(items) < 2:
+            continue
+        joins = owners[net][0].joins
         if net not in joins:
             raise ParameterError(f"net {net} has {len(items)} columns and no join in this slice")
         draw_join(drawing, net, sorted(items), joins[net])
@@ -396,7 +414,7 @@ def draw_row(drawing, columns, joins, left=0.0, pins=(), spurs=()):
             x, kind = sorted(items)[0]
             y = t.track_y(6) if kind in ("drain", "pmos") else t.track_y(5)
             drawing.label(net, x, y)
-    return placed, features
+    return placed, features, sorted(routed)
 
 
 def draw_closure(drawing, x, strap=()):
@@ -455,9 +473,9 @@ def draw_join(drawing, net, items, channel):
     elif channel == "poly:middle":
         pad = t.HEAD_SIZE / 2
         contact = t.CONT_SIZE / 2
-        drawing.box("GatPoly", first, MIDDLE_RUN_BOTTOM, last, MIDDLE_RUN_BOTTOM + t.GATE_LENGTH)
+        drawing.box("GatPoly", first, MIDDLE_RUN_BOTTOM, last, MIDDLE_RUN_BOTTOM + t.GATE_LENGTH, net=net)
         for x, _ in items:
-            drawing.box("GatPoly", x - pad, MIDDLE_CONTACT_Y - pad, x + pad, MIDDLE_CONTACT_Y + pad)
+            drawing.box("GatPoly", x - pad, MIDDLE_CONTACT_Y - pad, x + pad, MIDDLE_CONTACT_Y + pad, net=net)
             drawing.box("Cont", x - contact, MIDDLE_CONTACT_Y - contact, x + contact, MIDDLE_CONTACT_Y + contact)
     else:
         raise ValueError(f"unknown join channel {channel}")

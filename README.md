@@ -16,7 +16,7 @@ clatchet is a library of guard-ringed row cells for IHP SG13G2, meant for space 
 | `clatchet_fill_x4` | decoupling capacitor | 4 sites, 1.92 um | 9.68 um² | sg13g2_decap_4 | 7.26 um² | 1.33 |
 | `clatchet_fill_x16` | decoupling capacitor, inner ties | 16 sites, 7.68 um | 38.71 um² | sg13g2_decap_8 | 12.70 um² | 3.05 |
 
-Widths and areas are the `figures:` line of `signoff run` in `.ci/run` on the commit that added `clatchet_latn_x1`; the kit's areas are those of its typical Liberty, `sg13g2_stdcell_typ_1p20V_25C.lib`. The ratio of 1.33 for a cell of the kit's width is the row height, 5.04 um against the kit's 3.78 um, which the rings take. Each tie cell holds its internal node with a diode-connected device of a transmission-gate slice whose gates are both on that node, and drives its output through an inverter's device from the rail, so no gate of a block meets a rail. The C-element's keeper is an inverter of the kit's narrowest finger (0.15 um NMOS), which the 0.74 um stack overrides; signoff's `logic` walks it through every hold and change from the state table of its Liberty. The plain latch passes D to its storage node s through a transmission gate while CK is low and holds s with a clocked inverter while CK is high; s is labelled in the layout and named in the CDL, so the extracted netlist keeps it for benches. Being wider than 5 um, the latch closes its rings once inside with a ring tie. Its `logic` follows the latch group of its Liberty, and the fault `latch_d_ck_swapped` (a patch to the generator's pins and the CDL alike, so LVS still matches) must fail `logic`.
+Widths and areas are the `figures:` line of `signoff run` in `.ci/run` on the commit that added `clatchet_latn_x1`; the kit's areas are those of its typical Liberty, `sg13g2_stdcell_typ_1p20V_25C.lib`. The ratio of 1.33 for a cell of the kit's width is the row height, 5.04 um against the kit's 3.78 um, which the rings take. Each tie cell holds its internal node with a diode-connected device of a transmission-gate slice whose gates are both on that node, and drives its output through an inverter's device from the rail, so no gate of a block meets a rail. The C-element's keeper is an inverter of the kit's narrowest finger (0.15 um NMOS), which the 0.74 um stack overrides; signoff's `logic` walks it through every hold and change from the state table of its Liberty. The plain latch passes D to its storage node s through a transmission gate while CK is low and holds s with a clocked inverter while CK is high; s is labelled in the layout and named in the CDL, so the extracted netlist keeps it for benches. Being wider than 5 um, the latch closes its rings once inside with a ring tie. Its `logic` follows the latch group of its Liberty, and the fault `latch_d_ck_swapped` (a patch to the generator's pins and the CDL alike, so LVS still matches) must fail `logic`. The C-element and the latch are wired by the cell router (see Cell router), at the same widths and areas as with their former hand-given wires.
 
 The two wide fills are decoupling fills. Each holds NMOS gate capacitors on VDD and PMOS gate capacitors on VSS, with every source and drain tied to its ring, and keeps them in the least-area build. The capacitance and leakage come from `make fillcap`, an ngspice run on the extracted netlist at typ_1p20V_25C (AC at 1 MHz for the capacitance, operating point for the leakage). The hand value is the channel area under the gates times the kit's oxide capacitance, with the model's lateral diffusion taken off the drawn length, and `make fillcap` fails when the two differ by more than 40 %.
 
@@ -54,6 +54,8 @@ make test     # runs the tests, builds every view and signs off
 | `make narrow CELL=... SITES=...` | one cell at another width, for the least-area proof |
 | `make leastarea` | after `make signoff`, compares the rules that each least-area build broke with those `tests/cases/least_area.toml` names (design review R13) |
 | `make block` | `build/block/`, the routed block through OpenROAD-flow-scripts, with its figures in `build/block/figures.json` |
+
+Every signal pin of a row cell offers the block's router at least two Via1 landings. A landing is a Metal1 pad of 0.21 by 0.29 um, in either orientation, on a crossing of a Metal1 track (y = k × 0.42 um) with a Metal2 track at a site centre (x = 0.24 + k × 0.48 um, the Metal2 pitch of the kit's tech LEF). `clatchet/pins.py` adds the two landings that cost the least Metal1, and `tests/test_pin_access.py` counts them in every LEF of `lef/`.
 
 The committed `lef/`, `lib/` and `verilog/` must equal what the generator and the characteriser build (the Liberty within 1 %). After a change to the generator or the characteriser, run `make views` and commit the result. The cell datasheets, indexed in `doc/datasheets/README.md`, are drawn from these views, so after `make views` you regenerate them with `python -m clatchet.datasheet --out doc/datasheets`.
 
@@ -111,9 +113,9 @@ The table sets each cell beside the nearest cell of the kit's typical Liberty (`
 <!-- kit comparison: python -m clatchet.characterise.compare -->
 | Cell | Kit cell | Load (pF) | Area (um²) | Delay (ns) | Slew (ns) | Input capacitance (fF) | Leakage (pW) | Energy (fJ) |
 |---|---|---|---|---|---|---|---|---|
-| `clatchet_inv_x1` | sg13g2_inv_1 | 0.0648 | 7.26 / 5.44 (1.33) | 0.318 / 0.350 (0.91) | 0.246 / 0.284 (0.87) | 3.68 / 2.87 (1.28) | 58 / 63 (0.92) | 4.03 / 3.41 (1.18) |
-| `clatchet_inv_x4` | sg13g2_inv_4 | 0.2592 | 14.52 / 10.89 (1.33) | 0.316 / 0.351 (0.90) | 0.245 / 0.285 (0.86) | 12.36 / 11.22 (1.10) | 231 / 252 (0.92) | 11.74 / 11.98 (0.98) |
-| `clatchet_buf_x2` | sg13g2_buf_2 | 0.1296 | 14.52 / 9.07 (1.60) | 0.313 / 0.331 (0.95) | 0.237 / 0.240 (0.99) | 3.71 / 2.62 (1.42) | 173 / 182 (0.95) | 20.61 / 20.22 (1.02) |
+| `clatchet_inv_x1` | sg13g2_inv_1 | 0.0648 | 7.26 / 5.44 (1.33) | 0.318 / 0.350 (0.91) | 0.246 / 0.284 (0.87) | 3.74 / 2.87 (1.30) | 58 / 63 (0.92) | 4.11 / 3.41 (1.21) |
+| `clatchet_inv_x4` | sg13g2_inv_4 | 0.2592 | 14.52 / 10.89 (1.33) | 0.316 / 0.351 (0.90) | 0.245 / 0.285 (0.86) | 12.37 / 11.22 (1.10) | 231 / 252 (0.92) | 11.77 / 11.98 (0.98) |
+| `clatchet_buf_x2` | sg13g2_buf_2 | 0.1296 | 14.52 / 9.07 (1.60) | 0.313 / 0.331 (0.95) | 0.237 / 0.240 (0.99) | 3.72 / 2.62 (1.42) | 173 / 182 (0.95) | 20.65 / 20.22 (1.02) |
 | `clatchet_tiehi` | sg13g2_tiehi |  | 14.52 / 7.26 (2.00) |  |  |  | 178 / 58 (3.07) |  |
 | `clatchet_tielo` | sg13g2_tielo |  | 14.52 / 7.26 (2.00) |  |  |  | 233 / 58 (4.03) |  |
 | `clatchet_tap` | sg13g2_fill_1 |  | 2.42 / 1.81 (1.33) |  |  |  | 0 / 0 |  |
@@ -129,11 +131,11 @@ The second table sets the latch beside the kit's `sg13g2_dllrq_1` (a latch with 
 <!-- sequential comparison: python -m clatchet.characterise.compare -->
 | Cell | Kit cell | Area (um²) | Data to output (ns) | Clock to output (ns) | Setup (ns) | Hold (ns) | Pulse width (ns) | Leakage (pW) | Energy (fJ) |
 |---|---|---|---|---|---|---|---|---|---|
-| `clatchet_latn_x1` | sg13g2_dllrq_1 | 33.87 / 29.03 (1.17) | 0.462 / 0.427 (1.08) | 0.492 / 0.450 (1.09) | 0.084 / 0.093 (0.90) | -0.030 / -0.066 (0.45) | 0.119 / 0.109 (1.10) | 140 / 397 (0.35) | 15.11 / 6.99 (2.16) |
-| `clatchet_celem_x1` |  | 19.35 | 0.515 |  |  |  |  | 127 | 66.57 |
+| `clatchet_latn_x1` | sg13g2_dllrq_1 | 33.87 / 29.03 (1.17) | 0.453 / 0.427 (1.06) | 0.482 / 0.450 (1.07) | 0.082 / 0.093 (0.88) | -0.028 / -0.066 (0.42) | 0.115 / 0.109 (1.06) | 140 / 397 (0.35) | 14.29 / 6.99 (2.05) |
+| `clatchet_celem_x1` |  | 19.35 | 0.513 |  |  |  |  | 127 | 66.01 |
 <!-- end of sequential comparison -->
 
-The latch is 17 % larger than the kit's, though it has no reset, because the rings make the row a third taller. Its delays are 8 % to 9 % longer, its setup is 10 % shorter and its least pulse width 10 % longer. Both holds are negative, so D may change up to 30 ps before the rising CK edge, against 66 ps for the kit's cell. The latch leaks a third as much as the kit's, and a D to Q cycle takes 2.16 times the energy, most of it on the falling edge (13.4 fJ of 15.1 fJ), the edge on which VDD charges sb, the node that drives the 0.74 um and 1.11 um output inverter. The C-element's energy rises steeply with load (11.8 to 38.9 fJ for the rising and 30.3 to 96.2 fJ for the falling output from 1 fF to 0.3 pF at 0.3294 ns). Its keeper is driven from Y, so the stack fights it for as long as the output edge lasts. `tests/test_celem_keeper_sim.py` feeds the keeper's PMOS from a source of its own in a copy of the extracted netlist and raises A at 0.3294 ns with B high. From 1 fF to 0.3 pF the charge drawn beyond the load's grows by 22.6 fC, and 21.7 fC of it passes through the keeper.
+The latch is 17 % larger than the kit's, though it has no reset, because the rings make the row a third taller. Its delays are 6 % to 7 % longer, its setup is 12 % shorter and its least pulse width 6 % longer. Both holds are negative, so D may change up to 28 ps before the rising CK edge, against 66 ps for the kit's cell. The latch leaks a third as much as the kit's, and a D to Q cycle takes 2.05 times the energy. Before the cell router wired it, the same cycle took 15.1 fJ (2.16 times the kit's), 13.4 fJ of it on the falling edge, the edge on which VDD charges sb, the node that drives the 0.74 um and 1.11 um output inverter. On the Liberty of that earlier commit, the C-element's energy rose steeply with load (11.8 to 38.9 fJ for the rising and 30.3 to 96.2 fJ for the falling output from 1 fF to 0.3 pF at 0.3294 ns). Its keeper is driven from Y, so the stack fights it for as long as the output edge lasts. `tests/test_celem_keeper_sim.py` feeds the keeper's PMOS from a source of its own in a copy of the extracted netlist and raises A at 0.3294 ns with B high. From 1 fF to 0.3 pF the charge drawn beyond the load's grows by 22.6 fC, and 21.7 fC of it passes through the keeper.
 
 ## Routed block
 
@@ -151,19 +153,19 @@ The library is proven in one routed block, `clatchet_micropipeline` in `block/`,
 
 The block has no reset, because the library has no gate that could clear a C-element. At power-up its C-elements take any state, and the environment must drain it before use. The testbench `block/micropipeline_tb.v` sets the power-on state by forcing the acknowledge inverters low for 20 ns, then sends four words through a four-phase sender and receiver and checks their order, their values and the frame code. `tests/test_block_sim.py` runs it in Icarus Verilog with the specify delays of the typical Liberty.
 
-The netlist is structural Verilog written by `python -m clatchet.block.netlist`, since no synthesis tool maps logic onto C-elements. `make block` first assembles an OpenROAD platform in `build/platform/` from the kit's ihp-sg13g2 platform of OpenROAD-flow-scripts (technology LEF, KLayout technology, layer map, RC settings) and the project's own LEF, Liberty and GDS. It then runs the flow into `build/block/` with the netlist as given. The power grid draws the Metal1 followpins at the cells' 0.26 um rail width (design review R8), with Metal4 stripes 0.96 um wide every 9.6 um. The Metal1 and Metal2 tracks lie on the template's 0.42 um and 0.48 um pitches. `clatchet_tap` closes both ends of every row, and OpenROAD's `tapcell` places more in a checkerboard 19.2 um apart. The gaps are filled with `clatchet_fill_x16`, `_x4` and `_x1`, largest first, so every decoupling fill is placed. No kit cell is placed. A missing flow or kit platform stops `make block` with a message that names it.
+The netlist is structural Verilog written by `python -m clatchet.block.netlist`, since no synthesis tool maps logic onto C-elements. `make block` first assembles an OpenROAD platform in `build/platform/` from the kit's ihp-sg13g2 platform of OpenROAD-flow-scripts (technology LEF, KLayout technology, layer map, RC settings) and the project's own LEF, Liberty and GDS. It then runs the flow into `build/block/` with the netlist as given. The power grid draws the Metal1 followpins at the cells' 0.26 um rail width (design review R8), with Metal4 stripes 0.96 um wide every 9.6 um. The Metal1 tracks lie on the template's 0.42 um pitch, and the Metal2 tracks on its 0.48 um pitch at the site centres, over the pins' landings (design review R22). `clatchet_tap` closes both ends of every row, and OpenROAD's `tapcell` places more in a checkerboard 19.2 um apart. The gaps are filled with `clatchet_fill_x16`, `_x4` and `_x1`, largest first, so every decoupling fill is placed. No kit cell is placed. A missing flow or kit platform stops `make block` with a message that names it.
 
 <!-- block figures: python -m clatchet.block.figures --readme -->
 
-The figures below come from `make block` on 2 cores (taskset -c 6,7) on 2026-12-23.
+The figures below come from make block on 8 cores on 2026-12-23, on the commit that added the cell router.
 
 | Figure | Value |
 |---|---|
 | Core area | 2612.7 um² (die 3715.9 um²) |
 | Utilisation | 52.2 % (cells and taps, fills excluded) |
-| Instances | 235 (62 logic, 173 taps and fills) |
-| Wirelength | 455 um with 216 vias after detailed routing |
-| Flow time | 31 s on 2 cores, against a budget of 360 s |
+| Instances | 247 (62 logic, 185 taps and fills) |
+| Wirelength | 536 um with 229 vias after detailed routing |
+| Flow time | 30 s on 8 cores, against a budget of 360 s |
 
 <!-- end of block figures -->
 
@@ -200,11 +202,29 @@ A string that does not parse, a width below 0.15 um, off the 5 nm grid or above 
 
 The primitives are drawn with `klayout.db` from the rule values in `clatchet/template.py`. PDKMaster (with c4m-pdk-ihpsg13g2 0.1.3) was tried first, as recorded in `doc/pdkmaster_trial.md`. Its transistors at 0.74 um and 1.11 um passed the kit's DRC inside the clatchet ring, with the same Activ, GatPoly and pSD shapes as the project's own. It could not draw a contacted finger narrower than 0.30 um, which the primitives must accept down to the kit minimum of 0.15 um, and it centres its contacts in the Activ and draws no gate contact, where the row packs contacts against a fixed gate head. klayout.db therefore draws every primitive.
 
+## Cell router
+
+The cell router in `clatchet/router/` wires the nets that a cell's slices leave open, on Metal1 and GatPoly. It wires `clatchet_celem_x1` (nets s and Y) and `clatchet_latn_x1` (nets CK, ckb, s and sb). `clatchet_buf_x2`, `clatchet_tiehi` and `clatchet_tielo` keep their hand-given wires, and the other cells have one slice. No Metal2 or above is drawn in a cell.
+
+The router lays a grid over the placed slices, whose own shapes are its obstacles. Metal1 columns stand on every vertical strap of a signal net and at 0.34 um between them, and cross the Metal1 tracks 1 to 11. GatPoly runs lie in the middle gap between the inner ring strips and in both fields, and a gate reaches a run of its own field through its endcap. A net changes layer only through a via of the via library, which gives each slice kind its legal Cont places from the rules. The nets are routed by negotiated congestion. Each pass routes every net again in sorted order, with ties broken by the grid's coordinates, and raises the price of what two nets share, up to a fixed limit of 40 passes. The shapes go straight into the cell after a check of their spacing and width, and the kit's DRC and LVS judge the result. A net that cannot be routed stops the build with an error that names the net and the place (`net n1 cannot reach its terminal at Metal1 x = ..., y = ...`), and nets that still share a place after the last pass are named with that place. The GDS is written without time stamps, and `tests/test_router.py` builds the latch under PYTHONHASHSEED 1 and 2 and requires the same GDS bytes.
+
+In the runs of the commit that added the cell router, routing took about 0.1 s for the C-element and 0.5 s for the latch (0.3 s and 0.7 s with the pin landings). In the same runs the kit's DRC, without density, found no violation in any of the eleven row cells, and the kit's LVS matched the C-element (8 devices) and the latch (12 devices) with their CDL.
+
+You can list the via library with this command.
+
+```
+python -m clatchet.router.vias
+```
+
+It prints, for each of the 17 slice kinds of `clatchet.capacity.TABLE`, every via with the y of its Cont, the runs that it joins, the runs and tracks that it blocks and its clearance to the gates, 174 vias in all. `tests/test_router.py` draws each via beside its slice, in a cell four sites wider, and runs the kit's DRC on all of them in one layout, which reported 0 violations in the same runs. "Row template", section "Cell router", gives the vias of each region.
+
+The DNU latch is not drawn yet, so the router is proven on its shapes by a test-only row of its own slices (`tests/cases/router/proof_row.toml`, with `clatchet_router_proof.cdl` beside it). It is 18 sites (8.64 um) wide and holds inner-tied C-elements at W 0.44 um, two inverters and a transmission gate at 0.30 um, and one NMOS-strap and one PMOS-strap ring tie. Per-net weights price layers, regions and runs so that n1 leaves Metal1 through an NMOS field via and passes the NMOS strap tie on a field run, n3 passes the PMOS strap tie on a PMOS field run, n2 takes the lower middle run and EN the upper one. Its tests require both middle vias and a via in each field, a field run past each strap tie, a clean kit DRC and an LVS match. In the runs of the commit that added the cell router the row was clean in the kit's DRC and matched its CDL with 14 devices.
+
 ## Repository
 
 | Folder | Contents |
 |---|---|
-| `clatchet/` | template, primitives (a module each), ring, cells, LEF writer, PCell library, capacity measure, wiring check, fill capacitance, least-area rule read, the characteriser in `clatchet/characterise/` and the routed block's netlist, platform and figures in `clatchet/block/` |
+| `clatchet/` | template, primitives (a module each), ring, cells, pin landings, LEF writer, PCell library, capacity measure, wiring check, fill capacitance, least-area rule read, the runner of the kit's DRC and LVS (`kitrun.py`), the cell router in `clatchet/router/`, the characteriser in `clatchet/characterise/` and the routed block's netlist, platform and figures in `clatchet/block/` |
 | `klayout/` | the macro that registers the PCell library |
 | `cells/` | hand-written CDL netlists, Verilog function templates and the DNU latch's wiring plan |
 | `lef/`, `lib/`, `verilog/` | generated views, committed with their generator named |

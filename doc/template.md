@@ -129,7 +129,27 @@ The plan does not pass. The committed plan has 7 faults, though every element ha
 
 The reason lies in the nets rather than the passes. A field run reaches gates only, so a net whose only other pins are drains, or whose next pin along the row is far off, must stay on one of the seven Metal1 tracks and middle runs for that stretch. Feedback inverter to feedback switch is such a net, drain to drain, and whichever stage of the latch's loop is cut to lay it in a row, three nets run back on those seven tracks over most of its length. Over the clock switches they meet D, the switch outputs A1 to A3 and the NCK nets, all of which also start at drains, and at most two pins of an element reach tracks 2 and 9 without crossing another track.
 
-The template therefore changes, and is still not frozen. Sources tied to the inner strips in both halves and ring ties that may strap either half to its rail raised a C-element to 11 passes and an inverter to 12, which gives every element of the committed plan a spare, so the capacity that the design review asked for is met. The remaining faults need more tracks that reach drains: a third middle run (0.31 um of height, taken from the PMOS band), drain contacts that a field run can reach through a GatPoly-to-Metal1 pad, or Metal2 for the three feedback nets, which the template forbids in a cell. `signoff/pending` keeps the row `plan:template:capacity` until a plan passes, and `tests/test_wiring.py` keeps its case as an expected failure.
+Sources tied to the inner strips in both halves and ring ties that may strap either half to its rail raised a C-element to 11 passes and an inverter to 12, which gives every element of the committed plan a spare, so the capacity that the design review asked for is met. The faults come from the reach rules of the plan model, in which a net changes layer only at a pin. A third middle run or GatPoly pads at the drains still left 5 faults in a trial. A double-height latch is no way out either, because the block's Metal1 followpin over the shared middle rail leaves only Metal2 to cross it. The DNU latch will therefore be wired by the cell router below, which changes layer wherever its via library allows. Until the latch is routed, `tests/test_wiring.py` keeps the plan's case as an expected failure, as a record of the plan model, and `signoff/pending` keeps the row `plan:template:capacity`.
+
+### Cell router
+
+The cell router wires `clatchet_celem_x1` and `clatchet_latn_x1`, and will wire the DNU latch. Its Metal1 columns stand on the vertical straps of the signal nets and at a pitch of 0.34 um between them (M1.a plus M1.b), and their metal keeps 0.09 um, half of M1.b, from the cell's sides. They cross the Metal1 tracks 1 to 11. The GatPoly runs are those of the cross-section, two in the middle gap, three in the NMOS field and five in the PMOS field. These are the field runs that clear a band of the kit's least width, and each field's runs are counted from its outer strip.
+
+A net changes layer only through a via of the library in `clatchet/router/vias.py`, a Cont that joins a run to a track outside every Activ. A Cont centre keeps 0.22 um from the Activ on both sides of its region (Cnt.e), so a via sits on its track where the track lies in that range. Otherwise it sits at the nearer end of the range, at most 0.21 um from the track, where its Metal1 pad still reaches the track. Each place offers a pad along the track and, where the rails allow, one across it. The places depend only on the region and on the Activ edge that bounds it, so the library computes them for each slice kind from its band widths and ties.
+
+| Region | Activ edge (um) | Slices | Vias (track at y in um, runs joined) |
+|---|---|---|---|
+| Middle | 2.05 and 2.63, the inner strips | every kind | 5 at 2.27 (lower run), 6 at 2.41 (upper run) |
+| NMOS field | 0.72 | NMOS band 0.74 um | 1 at 0.42 (runs 0 and 1) |
+| NMOS field | 1.02 | NMOS band 0.44 um | 1 at 0.42 (runs 0 and 1), 2 at 0.80 (runs 1 and 2) |
+| NMOS field | 1.16, or 1.75 at an NMOS strap | NMOS band 0.30 um, NMOS strap tie | 1 at 0.42 (runs 0 and 1), 2 at 0.84 (run 2) |
+| PMOS field | 4.33 | PMOS band 1.11 um | 11 at 4.62 (runs 0 and 1) |
+| PMOS field | 3.88 | PMOS band 0.66 um | 11 at 4.62, 10 at 4.20 (run 2) |
+| PMOS field | 3.67 | PMOS band 0.45 um | 11 at 4.62, 10 at 4.20, 9 at 3.89 (run 3) |
+| PMOS field | 3.52 | PMOS band 0.30 um (transmission gate) | 11 at 4.62, 10 at 4.20, 9 at 3.78 (run 3) |
+| PMOS field | 2.93 at a PMOS strap | PMOS strap tie | 11 at 4.62, 10 at 4.20, 9 at 3.78, 8 at 3.36 (run 4) |
+
+The two middle vias lie off the track grid, and each blocks the other middle run and the other middle track where it stands. The vias on track 2 at 0.84 um and on tracks 9 and 10 join a single field run and block the runs beside it. The pad across track 2 at 0.80 um blocks track 1, and both pads at 3.89 um block track 10. A field via that would come within Gat.b of a gate finger keeps its centre 0.395 um from the finger's centre in x. A ring tie with closures has no field, so it offers the two middle places only. Over the 17 slice kinds of `clatchet.capacity.TABLE` the library holds 174 vias, from 4 (a ring tie with closures) to 14 (a ring tie with both straps).
 
 ## Latch-up ties
 

@@ -10,7 +10,7 @@ Directions are those of `lef/clatchet_buf_x2.lef`, and input capacitances the `c
 
 | Pin | Direction | Capacitance, typ (fF) | Capacitance, slow (fF) |
 |---|---|---|---|
-| A | input | 3.71 | 3.59 |
+| A | input | 3.72 | 3.60 |
 | Y | output | – | – |
 | VDD | inout, power | – | – |
 | VSS | inout, ground | – | – |
@@ -29,16 +29,16 @@ The delay and output transition of each arc are read from `lib/clatchet_typ_1p20
 
 | Arc | Output | Input slew (ns) | Load (pF) | Delay, typ (ns) | Transition, typ (ns) | Delay, slow (ns) | Transition, slow (ns) |
 |---|---|---|---|---|---|---|---|
-| A to Y | Y rises | 0.0186 | 0.1296 | 0.2303 | 0.2698 | 0.3592 | 0.4174 |
-| A to Y | Y rises | 0.3294 | 0.1296 | 0.3265 | 0.2704 | 0.4799 | 0.4174 |
-| A to Y | Y rises | 2.5074 | 0.1296 | 0.5613 | 0.2866 | 0.8122 | 0.4318 |
-| A to Y | Y rises | 0.3294 | 0.001 | 0.1381 | 0.0267 | 0.1894 | 0.0332 |
-| A to Y | Y rises | 0.3294 | 0.6 | 0.9795 | 1.2179 | 1.5035 | 1.8828 |
-| A to Y | Y falls | 0.0186 | 0.1296 | 0.2030 | 0.2021 | 0.3287 | 0.3347 |
-| A to Y | Y falls | 0.3294 | 0.1296 | 0.2989 | 0.2036 | 0.4490 | 0.3348 |
-| A to Y | Y falls | 2.5074 | 0.1296 | 0.5070 | 0.2294 | 0.7550 | 0.3569 |
-| A to Y | Y falls | 0.3294 | 0.001 | 0.1414 | 0.0277 | 0.1953 | 0.0346 |
-| A to Y | Y falls | 0.3294 | 0.6 | 0.8140 | 0.9000 | 1.3113 | 1.4924 |
+| A to Y | Y rises | 0.0186 | 0.1296 | 0.2303 | 0.2698 | 0.3592 | 0.4175 |
+| A to Y | Y rises | 0.3294 | 0.1296 | 0.3266 | 0.2704 | 0.4800 | 0.4175 |
+| A to Y | Y rises | 2.5074 | 0.1296 | 0.5614 | 0.2867 | 0.8124 | 0.4318 |
+| A to Y | Y rises | 0.3294 | 0.001 | 0.1382 | 0.0268 | 0.1895 | 0.0333 |
+| A to Y | Y rises | 0.3294 | 0.6 | 0.9796 | 1.2179 | 1.5036 | 1.8828 |
+| A to Y | Y falls | 0.0186 | 0.1296 | 0.2030 | 0.2021 | 0.3288 | 0.3348 |
+| A to Y | Y falls | 0.3294 | 0.1296 | 0.2990 | 0.2036 | 0.4491 | 0.3349 |
+| A to Y | Y falls | 2.5074 | 0.1296 | 0.5071 | 0.2294 | 0.7552 | 0.3570 |
+| A to Y | Y falls | 0.3294 | 0.001 | 0.1415 | 0.0278 | 0.1954 | 0.0347 |
+| A to Y | Y falls | 0.3294 | 0.6 | 0.8140 | 0.9001 | 1.3114 | 1.4925 |
 
 ## Leakage
 

@@ -10,7 +10,7 @@ Directions are those of `lef/clatchet_inv_x1.lef`, and input capacitances the `c
 
 | Pin | Direction | Capacitance, typ (fF) | Capacitance, slow (fF) |
 |---|---|---|---|
-| A | input | 3.68 | 3.56 |
+| A | input | 3.74 | 3.62 |
 | Y | output | – | – |
 | VDD | inout, power | – | – |
 | VSS | inout, ground | – | – |
@@ -29,16 +29,16 @@ The delay and output transition of each arc are read from `lib/clatchet_typ_1p20
 
 | Arc | Output | Input slew (ns) | Load (pF) | Delay, typ (ns) | Transition, typ (ns) | Delay, slow (ns) | Transition, slow (ns) |
 |---|---|---|---|---|---|---|---|
-| A to Y | Y rises | 0.0186 | 0.0648 | 0.1994 | 0.2690 | 0.3083 | 0.4161 |
-| A to Y | Y rises | 0.3294 | 0.0648 | 0.3343 | 0.2796 | 0.4497 | 0.4163 |
-| A to Y | Y rises | 2.5074 | 0.0648 | 0.8956 | 0.7455 | 1.2169 | 0.8895 |
-| A to Y | Y rises | 0.3294 | 0.001 | 0.0663 | 0.0620 | 0.0980 | 0.0764 |
-| A to Y | Y rises | 0.3294 | 0.3 | 0.9878 | 1.2172 | 1.4738 | 1.8815 |
-| A to Y | Y falls | 0.0186 | 0.0648 | 0.1598 | 0.1981 | 0.2618 | 0.3288 |
-| A to Y | Y falls | 0.3294 | 0.0648 | 0.3017 | 0.2131 | 0.4071 | 0.3300 |
-| A to Y | Y falls | 2.5074 | 0.0648 | 0.8762 | 0.6594 | 1.1777 | 0.8000 |
-| A to Y | Y falls | 0.3294 | 0.001 | 0.0688 | 0.0567 | 0.0985 | 0.0702 |
-| A to Y | Y falls | 0.3294 | 0.3 | 0.8170 | 0.8961 | 1.2695 | 1.4867 |
+| A to Y | Y rises | 0.0186 | 0.0648 | 0.1996 | 0.2692 | 0.3087 | 0.4164 |
+| A to Y | Y rises | 0.3294 | 0.0648 | 0.3345 | 0.2797 | 0.4500 | 0.4166 |
+| A to Y | Y rises | 2.5074 | 0.0648 | 0.8961 | 0.7457 | 1.2175 | 0.8897 |
+| A to Y | Y rises | 0.3294 | 0.001 | 0.0670 | 0.0624 | 0.0990 | 0.0768 |
+| A to Y | Y rises | 0.3294 | 0.3 | 0.9881 | 1.2174 | 1.4742 | 1.8818 |
+| A to Y | Y falls | 0.0186 | 0.0648 | 0.1600 | 0.1982 | 0.2621 | 0.3290 |
+| A to Y | Y falls | 0.3294 | 0.0648 | 0.3019 | 0.2132 | 0.4075 | 0.3302 |
+| A to Y | Y falls | 2.5074 | 0.0648 | 0.8766 | 0.6596 | 1.1783 | 0.8001 |
+| A to Y | Y falls | 0.3294 | 0.001 | 0.0695 | 0.0570 | 0.0994 | 0.0705 |
+| A to Y | Y falls | 0.3294 | 0.3 | 0.8172 | 0.8963 | 1.2698 | 1.4869 |
 
 ## Leakage
 

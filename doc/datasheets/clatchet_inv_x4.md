@@ -10,7 +10,7 @@ Directions are those of `lef/clatchet_inv_x4.lef`, and input capacitances the `c
 
 | Pin | Direction | Capacitance, typ (fF) | Capacitance, slow (fF) |
 |---|---|---|---|
-| A | input | 12.36 | 11.88 |
+| A | input | 12.37 | 11.90 |
 | Y | output | – | – |
 | VDD | inout, power | – | – |
 | VSS | inout, ground | – | – |
@@ -29,15 +29,15 @@ The delay and output transition of each arc are read from `lib/clatchet_typ_1p20
 
 | Arc | Output | Input slew (ns) | Load (pF) | Delay, typ (ns) | Transition, typ (ns) | Delay, slow (ns) | Transition, slow (ns) |
 |---|---|---|---|---|---|---|---|
-| A to Y | Y rises | 0.0186 | 0.2592 | 0.1964 | 0.2665 | 0.3035 | 0.4119 |
+| A to Y | Y rises | 0.0186 | 0.2592 | 0.1965 | 0.2665 | 0.3035 | 0.4120 |
 | A to Y | Y rises | 0.3294 | 0.2592 | 0.3316 | 0.2775 | 0.4452 | 0.4122 |
-| A to Y | Y rises | 2.5074 | 0.2592 | 0.8900 | 0.7428 | 1.2092 | 0.8868 |
-| A to Y | Y rises | 0.3294 | 0.001 | 0.0445 | 0.0483 | 0.0678 | 0.0602 |
-| A to Y | Y rises | 0.3294 | 1.2 | 0.9850 | 1.2146 | 1.4690 | 1.8774 |
+| A to Y | Y rises | 2.5074 | 0.2592 | 0.8900 | 0.7429 | 1.2093 | 0.8868 |
+| A to Y | Y rises | 0.3294 | 0.001 | 0.0445 | 0.0483 | 0.0679 | 0.0602 |
+| A to Y | Y rises | 0.3294 | 1.2 | 0.9850 | 1.2147 | 1.4691 | 1.8774 |
 | A to Y | Y falls | 0.0186 | 0.2592 | 0.1575 | 0.1962 | 0.2577 | 0.3255 |
 | A to Y | Y falls | 0.3294 | 0.2592 | 0.2995 | 0.2118 | 0.4033 | 0.3270 |
-| A to Y | Y falls | 2.5074 | 0.2592 | 0.8711 | 0.6575 | 1.1707 | 0.7980 |
-| A to Y | Y falls | 0.3294 | 0.001 | 0.0485 | 0.0452 | 0.0706 | 0.0564 |
+| A to Y | Y falls | 2.5074 | 0.2592 | 0.8711 | 0.6575 | 1.1708 | 0.7980 |
+| A to Y | Y falls | 0.3294 | 0.001 | 0.0485 | 0.0453 | 0.0707 | 0.0564 |
 | A to Y | Y falls | 0.3294 | 1.2 | 0.8147 | 0.8943 | 1.2654 | 1.4834 |
 
 ## Leakage

@@ -10,8 +10,8 @@ Directions are those of `lef/clatchet_latn_x1.lef`, and input capacitances the `
 
 | Pin | Direction | Capacitance, typ (fF) | Capacitance, slow (fF) |
 |---|---|---|---|
-| D | input | 7.84 | 7.87 |
-| CK | input | 5.75 | 5.67 |
+| D | input | 7.59 | 7.63 |
+| CK | input | 5.46 | 5.38 |
 | Q | output | – | – |
 | VDD | inout, power | – | – |
 | VSS | inout, ground | – | – |
@@ -30,26 +30,26 @@ The delay and output transition of each arc are read from `lib/clatchet_typ_1p20
 
 | Arc | Output | Input slew (ns) | Load (pF) | Delay, typ (ns) | Transition, typ (ns) | Delay, slow (ns) | Transition, slow (ns) |
 |---|---|---|---|---|---|---|---|
-| D to Q | Q rises | 0.0186 | 0.0648 | 0.3488 | 0.2741 | 0.5661 | 0.4248 |
-| D to Q | Q rises | 0.3294 | 0.0648 | 0.4840 | 0.2742 | 0.7009 | 0.4248 |
-| D to Q | Q rises | 2.5074 | 0.0648 | 0.9929 | 0.3004 | 1.4520 | 0.4430 |
-| D to Q | Q rises | 0.3294 | 0.001 | 0.2918 | 0.0323 | 0.4009 | 0.0475 |
-| D to Q | Q rises | 0.3294 | 0.3 | 1.1376 | 1.2216 | 1.7247 | 1.8892 |
-| D to Q | Q falls | 0.0186 | 0.0648 | 0.3096 | 0.2073 | 0.5088 | 0.3430 |
-| D to Q | Q falls | 0.3294 | 0.0648 | 0.4398 | 0.2075 | 0.6392 | 0.3430 |
-| D to Q | Q falls | 2.5074 | 0.0648 | 0.8992 | 0.2403 | 1.3207 | 0.3685 |
-| D to Q | Q falls | 0.3294 | 0.001 | 0.2781 | 0.0307 | 0.3761 | 0.0441 |
-| D to Q | Q falls | 0.3294 | 0.3 | 0.9559 | 0.9039 | 1.5021 | 1.4991 |
-| CK falling to Q | Q rises | 0.0186 | 0.0648 | 0.3843 | 0.2740 | 0.6194 | 0.4248 |
-| CK falling to Q | Q rises | 0.3294 | 0.0648 | 0.5125 | 0.2740 | 0.7588 | 0.4248 |
-| CK falling to Q | Q rises | 2.5074 | 0.0648 | 0.9247 | 0.2773 | 1.3653 | 0.4273 |
-| CK falling to Q | Q rises | 0.3294 | 0.001 | 0.3217 | 0.0288 | 0.4594 | 0.0461 |
-| CK falling to Q | Q rises | 0.3294 | 0.3 | 1.1659 | 1.2216 | 1.7825 | 1.8892 |
-| CK falling to Q | Q falls | 0.0186 | 0.0648 | 0.3569 | 0.2073 | 0.5833 | 0.3429 |
-| CK falling to Q | Q falls | 0.3294 | 0.0648 | 0.4718 | 0.2073 | 0.7219 | 0.3429 |
-| CK falling to Q | Q falls | 2.5074 | 0.0648 | 0.7135 | 0.2074 | 1.1056 | 0.3432 |
-| CK falling to Q | Q falls | 0.3294 | 0.001 | 0.3123 | 0.0264 | 0.4594 | 0.0428 |
-| CK falling to Q | Q falls | 0.3294 | 0.3 | 0.9878 | 0.9039 | 1.5847 | 1.4991 |
+| D to Q | Q rises | 0.0186 | 0.0648 | 0.3398 | 0.2738 | 0.5506 | 0.4243 |
+| D to Q | Q rises | 0.3294 | 0.0648 | 0.4751 | 0.2739 | 0.6864 | 0.4243 |
+| D to Q | Q rises | 2.5074 | 0.0648 | 0.9682 | 0.2992 | 1.4194 | 0.4421 |
+| D to Q | Q rises | 0.3294 | 0.001 | 0.2838 | 0.0320 | 0.3886 | 0.0459 |
+| D to Q | Q rises | 0.3294 | 0.3 | 1.1286 | 1.2214 | 1.7102 | 1.8888 |
+| D to Q | Q falls | 0.0186 | 0.0648 | 0.3006 | 0.2067 | 0.4942 | 0.3421 |
+| D to Q | Q falls | 0.3294 | 0.0648 | 0.4304 | 0.2069 | 0.6250 | 0.3421 |
+| D to Q | Q falls | 2.5074 | 0.0648 | 0.8739 | 0.2384 | 1.2869 | 0.3668 |
+| D to Q | Q falls | 0.3294 | 0.001 | 0.2701 | 0.0302 | 0.3648 | 0.0424 |
+| D to Q | Q falls | 0.3294 | 0.3 | 0.9464 | 0.9036 | 1.4878 | 1.4986 |
+| CK falling to Q | Q rises | 0.0186 | 0.0648 | 0.3724 | 0.2737 | 0.5992 | 0.4243 |
+| CK falling to Q | Q rises | 0.3294 | 0.0648 | 0.5001 | 0.2738 | 0.7394 | 0.4243 |
+| CK falling to Q | Q rises | 2.5074 | 0.0648 | 0.9020 | 0.2770 | 1.3323 | 0.4269 |
+| CK falling to Q | Q rises | 0.3294 | 0.001 | 0.3104 | 0.0280 | 0.4420 | 0.0445 |
+| CK falling to Q | Q rises | 0.3294 | 0.3 | 1.1534 | 1.2214 | 1.7629 | 1.8888 |
+| CK falling to Q | Q falls | 0.0186 | 0.0648 | 0.3483 | 0.2067 | 0.5692 | 0.3420 |
+| CK falling to Q | Q falls | 0.3294 | 0.0648 | 0.4630 | 0.2067 | 0.7078 | 0.3420 |
+| CK falling to Q | Q falls | 2.5074 | 0.0648 | 0.7041 | 0.2068 | 1.0907 | 0.3422 |
+| CK falling to Q | Q falls | 0.3294 | 0.001 | 0.3054 | 0.0254 | 0.4482 | 0.0410 |
+| CK falling to Q | Q falls | 0.3294 | 0.3 | 0.9788 | 0.9036 | 1.5705 | 1.4986 |
 
 ## Constraints
 
@@ -57,26 +57,26 @@ Setup and hold are read from `lib/clatchet_typ_1p20V_25C.lib` (typ) and `lib/cla
 
 | Constraint | Data edge | Data slew (ns) | Clock slew (ns) | typ (ns) | slow (ns) |
 |---|---|---|---|---|---|
-| Setup of D before CK rises | D rises | 0.0186 | 0.0186 | 0.0840 | 0.1400 |
-| Setup of D before CK rises | D rises | 0.6408 | 0.6408 | 0.6860 | 0.7600 |
-| Setup of D before CK rises | D rises | 2.5074 | 2.5074 | 2.3220 | 2.5540 |
-| Setup of D before CK rises | D falls | 0.0186 | 0.0186 | 0.0480 | 0.0860 |
-| Setup of D before CK rises | D falls | 0.6408 | 0.6408 | 0.2780 | 0.3140 |
-| Setup of D before CK rises | D falls | 2.5074 | 2.5074 | 1.0240 | 1.0240 |
-| Hold of D after CK rises | D rises | 0.0186 | 0.0186 | -0.0680 | -0.1120 |
-| Hold of D after CK rises | D rises | 0.6408 | 0.6408 | -0.5080 | -0.5960 |
-| Hold of D after CK rises | D rises | 2.5074 | 2.5074 | -1.3080 | -1.7920 |
-| Hold of D after CK rises | D falls | 0.0186 | 0.0186 | -0.0300 | -0.0520 |
-| Hold of D after CK rises | D falls | 0.6408 | 0.6408 | -0.2180 | -0.2520 |
-| Hold of D after CK rises | D falls | 2.5074 | 2.5074 | -0.5940 | -0.7360 |
+| Setup of D before CK rises | D rises | 0.0186 | 0.0186 | 0.0820 | 0.1360 |
+| Setup of D before CK rises | D rises | 0.6408 | 0.6408 | 0.6840 | 0.7580 |
+| Setup of D before CK rises | D rises | 2.5074 | 2.5074 | 2.3180 | 2.5480 |
+| Setup of D before CK rises | D falls | 0.0186 | 0.0186 | 0.0440 | 0.0780 |
+| Setup of D before CK rises | D falls | 0.6408 | 0.6408 | 0.2720 | 0.3080 |
+| Setup of D before CK rises | D falls | 2.5074 | 2.5074 | 1.0140 | 1.0120 |
+| Hold of D after CK rises | D rises | 0.0186 | 0.0186 | -0.0660 | -0.1080 |
+| Hold of D after CK rises | D rises | 0.6408 | 0.6408 | -0.5040 | -0.5940 |
+| Hold of D after CK rises | D rises | 2.5074 | 2.5074 | -1.2820 | -1.7820 |
+| Hold of D after CK rises | D falls | 0.0186 | 0.0186 | -0.0280 | -0.0480 |
+| Hold of D after CK rises | D falls | 0.6408 | 0.6408 | -0.2120 | -0.2440 |
+| Hold of D after CK rises | D falls | 2.5074 | 2.5074 | -0.5760 | -0.7160 |
 
 The least pulse width is read from the `min_pulse_width` tables of `lib/clatchet_typ_1p20V_25C.lib` (typ) and `lib/clatchet_slow_1p08V_125C.lib` (slow) at the first, middle and last clock slew.
 
 | Pulse | Clock slew (ns) | typ (ns) | slow (ns) |
 |---|---|---|---|
-| CK low | 0.0186 | 0.1190 | 0.1910 |
-| CK low | 0.6408 | 0.5120 | 0.7120 |
-| CK low | 2.5074 | 0.9390 | 1.3970 |
+| CK low | 0.0186 | 0.1150 | 0.1830 |
+| CK low | 0.6408 | 0.4980 | 0.6960 |
+| CK low | 2.5074 | 0.9130 | 1.3590 |
 
 ## Leakage
 
