@@ -144,9 +144,12 @@ table names that part and its row in ``signoff/pending``.
        the template (0.26 um).
      - The block's ``pdn.tcl`` is written from the template's rail width,
        and ``tests/test_block_platform.py`` compares the two. The DRC of the
-       routed block in ``signoff run`` is clean, and the fault
-       ``block_kit_followpins`` (0.44 um followpins) fails it on M1.b and
-       M1.e (26 places each in ``signoff run --only routed`` on a patched copy).
+       routed block in ``signoff run`` is clean. The fault
+       ``block_kit_followpins`` (0.44 um followpins) failed it on M1.b and
+       M1.e (26 places each) while cells drew pins on track 1. Since the
+       cell router and the two-landing pins, no row cell draws signal Metal1
+       on track 1 or 11, the block passes with the wider followpins, and
+       the fault stands as a listed miss in ``signoff/pending``.
    * - R9, shared supplies multiply energy and pin capacitance
      - Copies on one supply add their switching events and load charges
        into one energy entry, and a shared input source multiplies the pin

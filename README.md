@@ -169,7 +169,7 @@ The figures below come from make block on 8 cores on 2026-12-23, on the commit t
 
 <!-- end of block figures -->
 
-`signoff run` judges the block in its `routed` check (DRC and LVS of `build/block/results/6_final.gds`, and every row cell as now drawn). The fault `block_kit_followpins` draws the followpins 0.44 um wide, as the kit's platform does, and the block's DRC then fails on M1.b and M1.e.
+`signoff run` judges the block in its `routed` check (DRC and LVS of `build/block/results/6_final.gds`, and every row cell as now drawn). The fault `block_kit_followpins` draws the followpins 0.44 um wide, as the kit's platform does. The block's DRC failed on M1.b and M1.e while cells drew pins on track 1, but no row cell now draws signal Metal1 on track 1 or 11, so the block passes with the wider followpins and the fault is a listed miss in `signoff/pending`.
 
 ## Sign-off
 
