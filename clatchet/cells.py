@@ -160,16 +160,17 @@ class Instance:
         return columns
 
 
+def make_slice(kind, params, pins=None, name=None):
+    """One slice of a row, on the nets that pins gives, as instance name when it has pins."""
+    item = RingTie(**params) if kind == "ring_tie" else PRIMITIVES[kind](**params)
+    return Instance(item, pins, name) if pins else item
+
+
 def slices_of(name):
     """The cell's slices, each on the nets that the cell's table gives its pins."""
     spec = CELLS[name]
-    items = []
-    for index, entry in enumerate(spec.get("slices", [])):
-        kind, params = entry[0], entry[1]
-        item = RingTie(**params) if kind == "ring_tie" else PRIMITIVES[kind](**params)
-        if len(entry) > 2:
-            item = Instance(item, entry[2], f"x{index}")
-        items.append(item)
+    items = [make_slice(entry[0], entry[1], entry[2] if len(entry) > 2 else None, f"x{index}")
+             for index, entry in enumerate(spec.get("slices", []))]
     check_wires(name, items)
     return items
 

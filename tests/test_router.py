@@ -9,10 +9,9 @@ import klayout.db as db
 import pytest
 
 from clatchet import template as t
-from clatchet.cells import CELLS, Instance, draw, draw_slices, slice_sites
+from clatchet.cells import CELLS, draw, draw_slices, make_slice, slice_sites
 from clatchet.drawing import Drawing
 from clatchet.primitives import PRIMITIVES
-from clatchet.primitives.ring_tie import RingTie
 from clatchet.router import Grid, RouteError, Search, route
 from clatchet.router import vias
 from clatchet.router.writer import check
@@ -22,8 +21,8 @@ PROOF = os.path.join(os.path.dirname(__file__), "cases", "router", "proof_row.to
 
 def inverter_pair():
     """Two inverters whose middle net n1 joins a drain to a gate of the other slice."""
-    return [Instance(PRIMITIVES["inverter"](W="0.3u"), {"A": "A", "Y": "n1"}, "x0"),
-            Instance(PRIMITIVES["inverter"](W="0.3u"), {"A": "n1", "Y": "Y"}, "x1")]
+    return [make_slice("inverter", {"W": "0.3u"}, {"A": "A", "Y": "n1"}, "x0"),
+            make_slice("inverter", {"W": "0.3u"}, {"A": "n1", "Y": "Y"}, "x1")]
 
 
 @pytest.fixture
@@ -38,13 +37,8 @@ def unrouted(monkeypatch):
 def proof_slices():
     with open(PROOF, "rb") as handle:
         spec = tomllib.load(handle)
-    items = []
-    for index, entry in enumerate(spec["slice"]):
-        kind, params = entry["kind"], entry["params"]
-        item = RingTie(**params) if kind == "ring_tie" else PRIMITIVES[kind](**params)
-        if "pins" in entry:
-            item = Instance(item, entry["pins"], f"x{index}")
-        items.append(item)
+    items = [make_slice(entry["kind"], entry["params"], entry.get("pins"), f"x{index}")
+             for index, entry in enumerate(spec["slice"])]
     return spec, items
 
 
@@ -127,13 +121,10 @@ def neighbours(columns, x, key):
 def via_cells(layout):
     """Every via of every slice kind drawn beside its slice, each in a cell of its own, with a stub of
     its track and of its run so that both keep their least areas."""
-    from clatchet.capacity import TABLE
-
     top = layout.create_cell("via_library")
     row = 0
     drawn = []
-    for kind, width, options in TABLE:
-        item = RingTie(**options) if kind == "ring_tie" else PRIMITIVES[kind](W=width, **options)
+    for name, item in vias.kinds():
         # four spare sites give every kind room beside the slice's own straps
         base = draw_slices([item], sites=slice_sites([item]) + 4, inner_contacts=[])
         grid = Grid(base, base.placed)
@@ -174,7 +165,7 @@ def via_cells(layout):
                 if chosen:
                     break
             if chosen is None:
-                drawn.append((vias.describe(item), via.name, None))
+                drawn.append((name, via.name, None))
                 continue
             net, resources = chosen
             for resource in resources:
@@ -183,7 +174,7 @@ def via_cells(layout):
             cell = layout.create_cell(f"via_{row}")
             drawing.write(layout, cell)
             top.insert(db.CellInstArray(cell.cell_index(), db.Trans(0, row * 8000)))
-            drawn.append((vias.describe(item), via.name, x))
+            drawn.append((name, via.name, x))
             row += 1
     return top, drawn
 

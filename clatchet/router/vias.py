@@ -153,27 +153,22 @@ def library(item):
     return vias
 
 
-def describe(item):
-    """Short name of a slice kind with its width and ties."""
-    name = getattr(item, "name", "slice")
-    if name == "ring_tie":
-        strap = getattr(item, "strap", ())
-        return "ring_tie " + {(): "closures", ("nmos",): "NMOS strap", ("pmos",): "PMOS strap"}.get(strap, "straps")
-    ties = [half.upper() for half in ("nmos", "pmos") if getattr(item, f"{half}_tie", "outer") == "inner"]
-    return f"{name} W={getattr(item, 'width', 0):.2f} " + ("inner " + "+".join(ties) if ties else "outer")
+def kinds():
+    """Every slice kind that the library's cells and the DNU latch use, named as the capacity table names it."""
+    from clatchet.capacity import TABLE, describe
+    from clatchet.primitives import PRIMITIVES
+    from clatchet.primitives.ring_tie import RingTie
+
+    found = []
+    for kind, width, options in TABLE:
+        item = RingTie(**options) if kind == "ring_tie" else PRIMITIVES[kind](W=width, **options)
+        found.append((f"{kind} {width or ''} {describe(kind, options)}".replace("  ", " "), item))
+    return found
 
 
 def table():
     """Via library of every slice kind that the library's cells and the DNU latch use."""
-    from clatchet.capacity import TABLE
-    from clatchet.primitives import PRIMITIVES
-    from clatchet.primitives.ring_tie import RingTie
-
-    rows = []
-    for kind, width, options in TABLE:
-        item = RingTie(**options) if kind == "ring_tie" else PRIMITIVES[kind](W=width, **options)
-        rows.append((describe(item), library(item)))
-    return rows
+    return [(name, library(item)) for name, item in kinds()]
 
 
 def main():
