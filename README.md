@@ -104,7 +104,7 @@ That command on the commit that moved the tables to seven points gave these erro
 | first load interval (1 fF to 0.0234 pF times the drive) | 129 of 144 | -18.4 % (`clatchet_inv_x4` `cell_rise`, slow corner, 0.9516 ns, 0.0473 pF) |
 | all other points | 93 of 720 | -2.66 % (`clatchet_inv_x4` `cell_rise`, slow corner, 1.8852 ns, 0.1248 pF) |
 
-In the first load interval the output switches while the input is still ramping, so delay and transition bend sharply with load and no straight line follows them. The worst readings there are -13.8 % for `clatchet_inv_x1`, -18.4 % for `clatchet_inv_x4` and +6.4 % for `clatchet_buf_x2`. The kit's own tables share this index and this interval. Beyond it, `clatchet_buf_x2` reads within 2 % everywhere, and the inverters miss by up to 2.66 % at input slews of 0.252 ns and more. The same command with `--liberty` on the 5 by 5 Liberty of commit 240d5e5 gave 345 readings past 2 %, and up to 7.5 % beyond the first interval. The 88 points that miss are listed in `tests/cases/interpolation/misses.toml`, and one row of `signoff/pending` stands for them.
+In the first load interval the output switches while the input is still ramping, so delay and transition bend sharply with load and no straight line follows them. The worst readings there are -13.8 % for `clatchet_inv_x1`, -18.4 % for `clatchet_inv_x4` and +6.4 % for `clatchet_buf_x2`. The D to Q `rise_transition` of `clatchet_latn_x1`, which this command does not check, also reads more than 5 % short of ngspice in the first load interval at slow input slews at the typical corner. The kit's own tables share this index and this interval. Beyond it, `clatchet_buf_x2` reads within 2 % everywhere, and the inverters miss by up to 2.66 % at input slews of 0.252 ns and more. The same command with `--liberty` on the 5 by 5 Liberty of commit 240d5e5 gave 345 readings past 2 %, and up to 7.5 % beyond the first interval. The 88 points that miss are listed in `tests/cases/interpolation/misses.toml`, and one row of `signoff/pending` stands for them.
 
 ### Comparison with the kit
 
@@ -147,9 +147,11 @@ The library is proven in one routed block, `clatchet_micropipeline` in `block/`,
 | `d[3:0]` | input | data word, stable before `req_in` rises |
 | `ack_out` | output | acknowledge to the sender |
 | `req_out` | output | request to the receiver |
-| `q[3:0]` | output | data word, valid while `req_out` is high |
+| `q[3:0]` | output | data word, valid while `req_out` is high with the 10 fF load of `block/micropipeline.sdc` on every output |
 | `frame[1:0]` | output | 10 with every word |
 | `ack_in` | input | acknowledge of the receiver |
+
+A heavier load on `q` delays the data past the rise of `req_out`, and the receiver then reads a wrong word.
 
 The block has no reset, because the library has no gate that could clear a C-element. At power-up its C-elements take any state, and the environment must drain it before use. The testbench `block/micropipeline_tb.v` sets the power-on state by forcing the acknowledge inverters low for 20 ns, then sends four words through a four-phase sender and receiver and checks their order, their values and the frame code. `tests/test_block_sim.py` runs it in Icarus Verilog with the specify delays of the typical Liberty.
 
